@@ -1,0 +1,79 @@
+"""Figures of a keelcolumn frame bench: python3 benches/post/figures.py BENCH
+
+Reads frames.txt in $SIGNOFF_DIR and prints 'name = value' lines.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from frames import BenchDataError, fit_error, frames, logic_level, ratio_error_pct, read_table, spread  # noqa: E402
+
+LSB_MV_0DB = 500.0 / 1024
+
+
+def expect(found, count, bench):
+    if len(found) < count:
+        raise BenchDataError(f"bench {bench} needs {count} completed frames and found {len(found)}")
+
+
+def convert(found):
+    expect(found, 3, "convert")
+    yield "frames", len(found)
+    yield "error_lsb", fit_error([frame.delta for frame in found], [frame.code for frame in found])
+    for index, frame in enumerate(found):
+        yield f"code{index}", frame.code
+
+
+def cds(found):
+    expect(found, 4, "cds")
+    yield "shift_lsb", spread([frame.code for frame in found[:4]])
+    for index, frame in enumerate(found[:4]):
+        yield f"code{index}", frame.code
+
+
+def gain(found):
+    """Frames 0 and 1 at 0 dB, 2 and 3 at +6 dB, 4 and 5 at -6 dB, each pair at DeltaV 0.05 and 0.2 V."""
+    expect(found, 6, "gain")
+    codes = [frame.code for frame in found[:6]]
+    yield "plus6_error_pct", ratio_error_pct(codes[2], codes[3], codes[0], codes[1], 2.0)
+    yield "minus6_error_pct", ratio_error_pct(codes[4], codes[5], codes[0], codes[1], 0.5)
+    for index, code in enumerate(codes):
+        yield f"code{index}", code
+
+
+def ends(found):
+    """+6 dB: DeltaV 0, 0.225 V and 1.0 V."""
+    expect(found, 3, "ends")
+    yield "dark_code", found[0].code
+    yield "top_code", found[1].code
+    yield "overrange_code", found[2].code
+
+
+def offset(found):
+    expect(found, 1, "offset")
+    frame = found[0]
+    yield "input_mv", frame.code * LSB_MV_0DB - 1e3 * frame.delta
+    yield "code", frame.code
+
+
+BENCHES = {"convert": convert, "cds": cds, "gain": gain, "ends": ends, "offset": offset}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        raise SystemExit(f"usage: figures.py {'|'.join(BENCHES)}")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    table = read_table(folder / "frames.txt")
+    for name, value in BENCHES[argv[1]](frames(table, logic_level("SIGNOFF_VDDD"))):
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except BenchDataError as error:
+        print(f"Error: {error}")
+        sys.exit(1)

@@ -1,0 +1,145 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+
+from frames import BenchDataError, fit_error, frames, logic_level, ratio_error_pct, read_table, spread  # noqa: E402
+
+VDDD = 1.8
+NAMES = ["pixel", "drdy"] + [f"d{bit}" for bit in range(9, -1, -1)]
+
+
+def bench_table(codes, levels, step_ns=2.0):
+    """A table like the benches write: frame k from 187.5 + 1000 k ns, its code strobed in frame k + 1."""
+    start = 187.5
+    time = np.arange(0, start + 1000 * (len(codes) + 1) + 100, step_ns) * 1e-9
+    pixel = np.full(time.shape, 1.35)
+    drdy = np.zeros(time.shape)
+    bits = {name: np.zeros(time.shape) for name in NAMES[2:]}
+    for frame, (code, (vrst, vsig)) in enumerate(zip(codes, levels)):
+        begin = (start + 1000 * frame) * 1e-9
+        window = (time >= begin) & (time < begin + 1e-6)
+        pixel[window] = np.where(time[window] < begin + 96e-9, vrst, vsig)
+        shown = (time >= begin + 1e-6) & (time < begin + 2e-6)
+        drdy[shown & (time < begin + 1e-6 + 62.5e-9)] = VDDD
+        for position, name in enumerate(NAMES[2:]):
+            bits[name][shown] = VDDD * ((code >> (9 - position)) & 1)
+    return {"time": time, "pixel": pixel, "drdy": drdy} | bits
+
+
+def write_table(path, table):
+    columns = ["time"] + NAMES
+    lines = [" ".join(["time"] + [f"v({name})" for name in NAMES])]
+    lines += [" ".join(f"{value:.9e}" for value in row) for row in zip(*(table[name] for name in columns))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_codes_and_levels_known_answer():
+    found = frames(bench_table([3, 682], [(1.35, 1.10), (1.20, 1.15)]), VDDD / 2)
+    assert [frame.code for frame in found] == [3, 682]
+    assert found[0].delta == pytest.approx(0.25, abs=1e-9)
+    assert found[1].delta == pytest.approx(0.05, abs=1e-9)
+    assert found[0].vrst == pytest.approx(1.35)
+
+
+def test_read_table_round_trip(tmp_path):
+    path = tmp_path / "frames.txt"
+    write_table(path, bench_table([512], [(1.35, 1.1)]))
+    assert [frame.code for frame in frames(read_table(path), VDDD / 2)] == [512]
+
+
+def test_fit_error_known_answer():
+    levels = [0.05 * step for step in range(1, 9)]
+    codes = [round(2048 * level) + 7 for level in levels]
+    assert fit_error(levels, codes) == pytest.approx(0.0, abs=0.5)
+    codes[4] += 8
+    assert 5.0 < fit_error(levels, codes) < 8.0
+
+
+def test_fit_error_needs_rising_codes():
+    with pytest.raises(BenchDataError):
+        fit_error([0.1, 0.2, 0.3], [300, 200, 100])
+
+
+def test_spread_both_orders():
+    assert spread([510, 513, 511]) == 3
+    assert spread([513, 510, 511]) == 3
+
+
+def test_ratio_error_both_orders():
+    assert ratio_error_pct(200, 600, 100, 300, 2.0) == pytest.approx(0.0)
+    assert ratio_error_pct(200, 620, 100, 300, 2.0) == pytest.approx(5.0)
+    assert ratio_error_pct(200, 580, 100, 300, 2.0) == pytest.approx(5.0)
+    assert ratio_error_pct(100, 300, 100, 300, 2.0) == pytest.approx(50.0)
+    assert ratio_error_pct(600, 200, 100, 300, 2.0) == pytest.approx(200.0)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(BenchDataError):
+        read_table(tmp_path / "frames.txt")
+
+
+def test_garbled_row_fails(tmp_path):
+    path = tmp_path / "frames.txt"
+    write_table(path, bench_table([512], [(1.35, 1.1)]))
+    lines = path.read_text().split("\n")
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(BenchDataError):
+        read_table(path)
+
+
+def test_half_level_bit_fails():
+    table = bench_table([512], [(1.35, 1.1)])
+    table["d9"] = np.where(table["d9"] > 0, VDDD / 2, 0.0)
+    with pytest.raises(BenchDataError):
+        frames(table, VDDD / 2)
+
+
+def test_missing_column_fails():
+    table = bench_table([512], [(1.35, 1.1)])
+    del table["d0"]
+    with pytest.raises(BenchDataError):
+        frames(table, VDDD / 2)
+
+
+def test_logic_level_needs_the_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDDD", raising=False)
+    with pytest.raises(BenchDataError):
+        logic_level("SIGNOFF_VDDD")
+
+
+def run_figures(bench, folder):
+    environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDDD": str(VDDD)}
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "figures.py"), bench],
+                          env=environment, capture_output=True, text=True)
+
+
+def test_cds_figures(tmp_path):
+    levels = [(vrst, vrst - 0.25) for vrst in (1.2, 1.3, 1.4, 1.5)]
+    write_table(tmp_path / "frames.txt", bench_table([515, 514, 517, 516], levels))
+    done = run_figures("cds", tmp_path)
+    assert done.returncode == 0, done.stdout
+    assert "shift_lsb = 3" in done.stdout
+
+
+def test_gain_figures(tmp_path):
+    codes = [100, 400, 200, 806, 50, 200]
+    levels = [(1.35, 1.35 - delta) for delta in (0.05, 0.2) * 3]
+    write_table(tmp_path / "frames.txt", bench_table(codes, levels))
+    done = run_figures("gain", tmp_path)
+    assert done.returncode == 0, done.stdout
+    assert "plus6_error_pct = 1" in done.stdout
+    assert "minus6_error_pct = 0" in done.stdout
+
+
+def test_figures_fail_without_data(tmp_path):
+    done = run_figures("convert", tmp_path)
+    assert done.returncode != 0
+    assert "Error" in done.stdout

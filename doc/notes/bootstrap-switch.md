@@ -1,0 +1,44 @@
+# kc_bootstrap
+
+kc_bootstrap is one clock booster driving the common gate of four NMOS sampling switches from VIN to the input plates OUT1 to OUT4. Sharing one booster between the switches of a phase follows the bootstrap switch for double sampling in "Low-Power Single-Ended SAR ADC Using Symmetrical DAC Switching for Image Sensors With Passive CDS and PGA Technique" (section III.B). The negative substrate bias of that paper is not used, because the hold droop is met without it. The converter has two instances, the RST booster on phir and the SIG booster on phis.
+
+| port | direction | description |
+|---|---|---|
+| VIN | in | pixel column, 0.2 to 1.6 V |
+| TRACK | in | the column line sensed apart from VIN, which the booster capacitor's lower plate returns to while tracking |
+| PHI | in | phase from a kit cell on the logic supply, high while tracking |
+| OUT1 to OUT4 | out | one 2 pF input plate each |
+| VDDA, VSSA | supply | analog supply, 1.62 to 1.98 V |
+
+## Operation
+
+While PHI is low the 1 pF booster capacitor (xcb) is charged to VDDA, with its top plate on VDDA and its lower plate on VSSA, and the switch gates are held at VSSA. When PHI rises, xpass connects the top plate to the gate and xreturn returns the lower plate to TRACK, the column sensed at the same point as VIN, so the gate sits at VIN plus 0.94 VDDA and VGS no longer depends on VIN. Every n-well of the booster is tied to the top plate.
+
+The falling edge is ordered so that the switches open before anything disturbs VIN. The kick capacitor lifts the gate of xpass with phib, which disconnects the top plate from the gate, and the same edge pulls the switch gate to VSSA through xguard and xgateoff. One nor delay later xdischarge takes the lower plate to VSSA, and only after that does the ready inverter enable the charger. A charger that is enabled earlier drains the top plate while the lower plate is still tied to VIN.
+
+## Results
+
+Each figure comes from the schematic, run with `signoff sim signoff/keelcolumn.toml bootstrap --corner CORNER` on benches/bootstrap.sp. The bench drives VIN through 2 kohm with 5 ns edges and PHI through 50 ohm and a sky130_fd_sc_hd__dlygate4sd3_1, and loads every output with a 2 pF cap_mim_m3_1 and 20 fF. A second instance with 16 kohm on its first plate gives the on-resistance at 0.1 mA.
+
+| figure | tt | ss_cold | ff_hot | requirement |
+|---|---|---|---|---|
+| vgs_min_v, vgs_max_v (VIN 0.2, 0.9, 1.6 V) | 1.689, 1.718 | 1.536, 1.561 | 1.841, 1.882 | close to VDDA |
+| settle_error_mv (1 V step, 93.75 ns, held plate) | 8.35 | 10.84 | 7.46 | |
+| ron_ohm (VIN 1.600 to 1.602 V) | 146 | 185 | 169 | 300 at ss_cold |
+| injection_mv (largest step at switch-off) | 4.57 | 3.82 | 5.30 | |
+| injection_spread_mv (over VIN 0.2, 0.9, 1.6 V) | 0.85 | 1.57 | 0.90 | |
+| droop_mv (1 us, 1.4 V across the switch) | 0.001 | 0.001 | 0.003 | 0.1 at ff_hot |
+| stress_steady_v | 1.83 | 1.65 | 1.99 | VDDA + 0.1 |
+| stress_v (peak, edges included) | 2.36 | 2.30 | 2.39 | |
+| overstress_ns (16 edges, worst pair) | 2.9 | 5.2 | 1.4 | |
+| energy_pj (window and following hold) | 0.34 | 0.25 | 0.52 | 1 at 1.8 V |
+
+The settling error includes the switch-off step at 1.6 V, which is the injection_mv row. A run of 5 mismatch samples at tt gave an injection spread of 0.66 to 1.25 mV and a peak stress of 2.38 to 2.48 V.
+
+## Terminal stress at the edges
+
+Away from the PHI edges no device sees more than VDDA + 0.1 V. For a few hundred picoseconds after an edge, xpass, xpasshold, xfollow and xguard see up to 2.4 V. On the rising edge the gate of xpass is pulled low while the top plate rises. On the falling edge the gate of xpass is still lifted when the switch gate and the lower plate reach VSSA. stress_steady_v excludes the 3 ns after each PHI step, and overstress_ns records the time spent above the limit. The oxide lifetime under these pulses has not been assessed.
+
+## Open points
+
+The bench holds its plates against VSSA, so the whole switch-off step lands on the sampled voltage. In the converter the grounded plates open a gate delay earlier, which was not simulated here. The MIM model has no plate parasitics, and the n-well of the top plate adds capacitance that only extraction will show. The corner crossings (ss hot, ff cold, low supply at ff) were not run.
