@@ -14,11 +14,15 @@ vpix PIXEL 0 pwl(0 1.35
 
 .tran 1n 3.2875u
 .save i(vdda) i(vref) i(vcm) v(vdda_source) v(vref_source) v(vcm_source)
-.meas tran vdda_pj integ par('-v(vdda_source)*i(vdda)*1e12') from=1.1875u to=3.1875u
-.meas tran vref_pj integ par('-v(vref_source)*i(vref)*1e12') from=1.1875u to=3.1875u
-.meas tran vcm_pj integ par('-v(vcm_source)*i(vcm)*1e12') from=1.1875u to=3.1875u
-.meas tran analog_uw param='(vdda_pj+vref_pj+vcm_pj)/2'
 .control
 run
+let vdda_watts = -v(vdda_source)*i(vdda)
+let vref_watts = -v(vref_source)*i(vref)
+let vcm_watts = -v(vcm_source)*i(vcm)
+meas tran vdda_joules integ vdda_watts from=1.1875u to=3.1875u
+meas tran vref_joules integ vref_watts from=1.1875u to=3.1875u
+meas tran vcm_joules integ vcm_watts from=1.1875u to=3.1875u
+let analog_uw = (vdda_joules + vref_joules + vcm_joules) / 2e-6 * 1e6
+print analog_uw
 .endc
 .end

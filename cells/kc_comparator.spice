@@ -27,6 +27,8 @@ Xclearn2 clear tail_running VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.
 * current when the common modes split, and the kickback grew nonlinearly with the code.
 Xtailone tail_one tail_gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 17 uA a pair at tt, keeps the inputs in weak inversion
 Xtailtwo tail_two tail_gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 17 uA a pair at tt, keeps the inputs in weak inversion
+Xclampone tail_one tail_gate VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the tail at vssa whenever it is off, so the input channels cannot couple the dac to the stack
+Xclamptwo tail_two tail_gate VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the first clamp
 Xinpp first_x VPP tail_one VDDA sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 9 um2 for 2 mV sigma a device, W/L 36 for gm/Id near 16
 Xindacp first_y VDACP tail_one VDDA sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ matches the VPP device
 Xindacn first_x VDACN tail_two VDDA sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ matches the VPP device
