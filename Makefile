@@ -1,13 +1,23 @@
-PYTHON ?= python3
+VENV := build/venv
 SIGNOFF ?= signoff
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic convert test check clean
+# the benches' post scripts run as python3 from the sign-off, so the environment comes first on PATH
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: logic
+.PHONY: all logic python convert test check clean
+
+all: logic python
 
 logic: build/kc_sar_cosim.so
+
+python: $(VENV)/ready
+
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
+	touch $@
 
 # vlnggen exits 0 even when Verilator fails, hence the test for the library
 build/kc_sar_cosim.so: rtl/kc_sar_cosim.v rtl/kc_sar.sv
@@ -15,13 +25,13 @@ build/kc_sar_cosim.so: rtl/kc_sar_cosim.v rtl/kc_sar.sv
 	cd build && rm -f kc_sar_cosim.so && ngspice -- $(VLNGGEN) --x-initial-edge ../rtl/kc_sar_cosim.v ../rtl/kc_sar.sv
 	test -f $@
 
-convert: logic
+convert: all
 	$(SIGNOFF) sim signoff/keelcolumn.toml convert --corner tt
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: python
+	python -m pytest -q tests
 
-check: logic test
+check: all test
 	scripts/signoff-all $(CONFIGS)
 
 clean:

@@ -14,9 +14,10 @@ vpix PIXEL 0 pwl(0 1.2
 + 2281.25n 1.4 2286.25n 1.15 3156.25n 1.15 3161.25n 1.5
 + 3281.25n 1.5 3286.25n 1.25 4156.25n 1.25 4161.25n 1.5)
 
+.save v(xadc.xboostr.gate) v(xadc.xboosts.gate) v(VIN)
 .tran 1n 4.2875u
 .control
 run
-wrdata frames.txt v(PIXEL) v(DRDY) v(D9) v(D8) v(D7) v(D6) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)
+wrdata frames.txt v(xadc.xboostr.gate) v(xadc.xboosts.gate) v(VIN) v(PIXEL) v(DRDY) v(D9) v(D8) v(D7) v(D6) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)
 .endc
 .end

@@ -30,7 +30,7 @@ xdsix SIX G_SIX VDDA VSSA kc_sampler_gate
 xc1i S1I B1I sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF: kT/C of the stack and settling in 94 ns from 2 kohm; metal3 on the base plate
 xc2i OUT S2I sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF, metal3 on the input plate, so the output sees only the top plate
 xgp1i B1I G_GP1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in series with the input during tracking: about 250 ohm
-xgp2i OUT G_GP2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in series with the input, but on the output node, so half the size of gp1
+xgp2i OUT G_GP2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in series with the input like gp1 and the same size, so both windows of a side settle alike
 xbase1i B1I G_BASE1I BASE VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the stack's return current, settles in a few ns
 xtop2i S2I G_TOP2B VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high vt and long: off with 1.9 V across it for the whole conversion; the top plate floats in phase 2, so little charge flows
 xbase2i S2I G_BASE2 BASE VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ moves about 1 pC in the share step
@@ -42,7 +42,7 @@ xmidi S2I G_MID S1I VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xc1ii S1II B1II sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ as half I
 xc2ii T2II S2II sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ as half I
 xgp1ii B1II G_GP1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as half I
-xgp2ii T2II G_GP2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as half I
+xgp2ii T2II G_GP2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as half I
 xbase1ii B1II G_BASE1II BASE VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as half I
 xtop2ii S2II G_TOP2B VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as half I
 xbase2ii S2II G_BASE2 BASE VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as half I

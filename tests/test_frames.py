@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
-from frames import BenchDataError, fit_error, frames, logic_level, ratio_error_pct, read_table, spread  # noqa: E402
+from frames import BenchDataError, Frame, fit_error, frames, logic_level, ratio_error_pct, read_table, spread, window_peak  # noqa: E402
 
 VDDD = 1.8
 NAMES = ["pixel", "drdy"] + [f"d{bit}" for bit in range(9, -1, -1)]
@@ -34,8 +34,8 @@ def bench_table(codes, levels, step_ns=2.0):
 
 
 def write_table(path, table):
-    columns = ["time"] + NAMES
-    lines = [" ".join(["time"] + [f"v({name})" for name in NAMES])]
+    columns = ["time"] + [name for name in table if name != "time"]
+    lines = [" ".join(["time"] + [f"v({name})" for name in columns[1:]])]
     lines += [" ".join(f"{value:.9e}" for value in row) for row in zip(*(table[name] for name in columns))]
     path.write_text("\n".join(lines) + "\n")
 
@@ -123,10 +123,15 @@ def run_figures(bench, folder):
 
 def test_cds_figures(tmp_path):
     levels = [(vrst, vrst - 0.25) for vrst in (1.2, 1.3, 1.4, 1.5)]
-    write_table(tmp_path / "frames.txt", bench_table([515, 514, 517, 516], levels))
+    table = bench_table([515, 514, 517, 516], levels)
+    table["vin"] = table["pixel"]
+    table["xadc.xboostr.gate"] = table["pixel"] + 1.7
+    table["xadc.xboosts.gate"] = table["pixel"] + np.where(table["time"] > 2.4e-6, 2.3, 1.7)
+    write_table(tmp_path / "frames.txt", table)
     done = run_figures("cds", tmp_path)
     assert done.returncode == 0, done.stdout
     assert "shift_lsb = 3" in done.stdout
+    assert "boost_vgs_max_v = 2.3" in done.stdout
 
 
 def test_gain_figures(tmp_path):
@@ -143,3 +148,30 @@ def test_figures_fail_without_data(tmp_path):
     done = run_figures("convert", tmp_path)
     assert done.returncode != 0
     assert "Error" in done.stdout
+
+
+def gate_table(peaks):
+    """A gate that sits 1.7 V above VIN, with one bump of the given height in each frame's window."""
+    time = np.arange(0, 3000, 1.0) * 1e-9
+    vin = np.full(time.shape, 1.2)
+    gate = vin + 1.7
+    for frame, peak in enumerate(peaks):
+        gate[(time >= (1000 * frame + 50) * 1e-9) & (time <= (1000 * frame + 60) * 1e-9)] = 1.2 + peak
+    return {"time": time, "gate": gate, "vin": vin}
+
+
+def test_window_peak_known_answer_both_orders():
+    found = [Frame(0.0, 0, 1.2, 1.0), Frame(1000.0, 0, 1.2, 1.0)]
+    assert window_peak(gate_table([2.4, 1.8]), found, "gate", "vin", [(20, 90)]) == pytest.approx(2.4)
+    assert window_peak(gate_table([1.8, 2.4]), found, "gate", "vin", [(20, 90)]) == pytest.approx(2.4)
+    assert window_peak(gate_table([2.4, 1.8]), found, "gate", "vin", [(100, 200)]) == pytest.approx(1.7)
+
+
+def test_window_peak_needs_its_columns_and_data():
+    found = [Frame(0.0, 0, 1.2, 1.0)]
+    with pytest.raises(BenchDataError):
+        window_peak(gate_table([2.0]), found, "other", "vin", [(20, 90)])
+    with pytest.raises(BenchDataError):
+        window_peak(gate_table([2.0]), found, "gate", "vin", [(5000, 6000)])
+    with pytest.raises(BenchDataError):
+        window_peak(gate_table([2.0]), [], "gate", "vin", [(20, 90)])

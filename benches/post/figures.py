@@ -9,9 +9,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from frames import BenchDataError, fit_error, frames, logic_level, ratio_error_pct, read_table, spread  # noqa: E402
+from frames import BenchDataError, fit_error, frames, logic_level, ratio_error_pct, read_table, spread, window_peak  # noqa: E402
 
 LSB_MV_0DB = 500.0 / 1024
+RESET_TRACKING_NS = (20.0, 90.0)     # half cycles 0 to 2, away from their edges
+SIGNAL_TRACKING_NS = (145.0, 215.0)  # half cycles 4 to 6
 
 
 def expect(found, count, bench):
@@ -19,7 +21,7 @@ def expect(found, count, bench):
         raise BenchDataError(f"bench {bench} needs {count} completed frames and found {len(found)}")
 
 
-def convert(found):
+def convert(found, table):
     expect(found, 3, "convert")
     yield "frames", len(found)
     yield "error_lsb", fit_error([frame.delta for frame in found], [frame.code for frame in found])
@@ -27,14 +29,16 @@ def convert(found):
         yield f"code{index}", frame.code
 
 
-def cds(found):
+def cds(found, table):
     expect(found, 4, "cds")
     yield "shift_lsb", spread([frame.code for frame in found[:4]])
+    yield "boost_vgs_max_v", max(window_peak(table, found[:4], "xadc.xboostr.gate", "vin", [RESET_TRACKING_NS]),
+                                 window_peak(table, found[:4], "xadc.xboosts.gate", "vin", [SIGNAL_TRACKING_NS]))
     for index, frame in enumerate(found[:4]):
         yield f"code{index}", frame.code
 
 
-def gain(found):
+def gain(found, table):
     """Frames 0 and 1 at 0 dB, 2 and 3 at +6 dB, 4 and 5 at -6 dB, each pair at DeltaV 0.05 and 0.2 V."""
     expect(found, 6, "gain")
     codes = [frame.code for frame in found[:6]]
@@ -44,7 +48,7 @@ def gain(found):
         yield f"code{index}", code
 
 
-def ends(found):
+def ends(found, table):
     """+6 dB: DeltaV 0, 0.225 V and 1.0 V."""
     expect(found, 3, "ends")
     yield "dark_code", found[0].code
@@ -52,7 +56,7 @@ def ends(found):
     yield "overrange_code", found[2].code
 
 
-def offset(found):
+def offset(found, table):
     expect(found, 1, "offset")
     frame = found[0]
     yield "input_mv", frame.code * LSB_MV_0DB - 1e3 * frame.delta
@@ -67,7 +71,7 @@ def main(argv):
         raise SystemExit(f"usage: figures.py {'|'.join(BENCHES)}")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     table = read_table(folder / "frames.txt")
-    for name, value in BENCHES[argv[1]](frames(table, logic_level("SIGNOFF_VDDD"))):
+    for name, value in BENCHES[argv[1]](frames(table, logic_level("SIGNOFF_VDDD")), table):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 

@@ -100,6 +100,24 @@ def frames(table, threshold):
     return found
 
 
+def window_peak(table, found, column, reference, windows):
+    """Largest column - reference inside the given windows (ns from each frame's start)."""
+    for name in (column, reference):
+        if name not in table:
+            raise BenchDataError(f"the bench data has no column {name}")
+    if not found:
+        raise BenchDataError("no frame to measure")
+    time, difference = table["time"], table[column] - table[reference]
+    peaks = []
+    for frame in found:
+        for start, stop in windows:
+            inside = (time >= (frame.start_ns + start) * 1e-9) & (time <= (frame.start_ns + stop) * 1e-9)
+            if not inside.any():
+                raise BenchDataError(f"no data in the window {start} to {stop} ns of the frame at {frame.start_ns:.1f} ns")
+            peaks.append(float(difference[inside].max()))
+    return max(peaks)
+
+
 def fit_error(levels, codes):
     """Largest distance of a code from the least-squares line through all codes, in LSB."""
     if len(levels) != len(codes) or len(levels) < 3:

@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading the specification and the plan and working concrete cases through them. Findings R1 to R9 came from the first review, S1 and S2 from a second reading of the plan. No circuit was simulated in either review. Status gives what has been run on the schematic so far, and the sign-off run recorded in the README gives every figure at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - Equalize held into half cycle 1 while the reset window opened earlier: C2P and C1N start partly charged toward VRST, and the sampled DeltaV moves by 6 to 9 LSB as VRST goes from 1.2 to 1.5 V.
+     - misses cds_rejection
+     - Equalize is the last half cycle of the frame. Both windows last three half cycles, open on a rising edge and close on a falling edge.
+     - cds bench at every corner; one cds run with a 45 % clock duty, recorded in the README
+     - cds bench met at every corner; the 45 % run is in the README
+   * - R2
+     - The metal3 plates and the loads on the stack take the +6 dB code difference 4 to 8 % below twice the 0 dB one. The plan had budgeted 0.8 %.
+     - misses gain_plus6
+     - Metal3 on C1's base plate and C2's input plate. Match capacitors on the DAC top plates, sized by the charge estimate from the kit's metal3 coefficients: one at 0 and +6 dB for the 2 % that −6 dB loses less than 0 dB, one at +6 dB for the 6.5 % that +6 dB loses more.
+     - gain bench at every corner; the model's predicted gain error against the bench
+     - gain bench met at every corner; the model is not built yet (pending)
+   * - R3
+     - A 6 fF comparator load cannot coexist with the offset row: the input pairs need W·L of 3.9 um² or more, which loads VPP and VNN with 13 to 25 fF.
+     - misses gain_plus6 or offset
+     - Comparator sized for offset first (9 um² a device); its input capacitance in reset taken from its block bench into the charge estimate.
+     - comparator bench rows comparator_cl and comparator_offset; offset bench with 20 samples
+     - comparator_cl met at every corner; the sigma rows are in the sign-off run
+   * - R4
+     - An over-range pixel at +6 dB stacks to VPP = 2.0 V and VNN = −1.5 V, overstressing gate oxide and injecting charge into the substrate every frame.
+     - blocks the function (reliability)
+     - Share first, one range check against the selected full scale, stack only in range, code 1023 otherwise.
+     - own row overrange (DeltaV = 1.0 V at +6 dB must give 1023); a device-voltage check at ff_hot; logic bench cases for the forced code
+     - overrange met at every corner; the device-voltage check and the logic bench are not built yet (pending)
+   * - R5
+     - A strobe only when D changes misses repeated codes, dark frames and test counts of 0 or 10.
+     - blocks the function
+     - DRDY for one cycle after every completed frame, not after one cut short by RST_N.
+     - strobes rows; logic bench cases for equal frames, a dark first frame and test-mode entry
+     - strobes met at every corner (the cds bench's equal codes strobe too); logic bench not built yet (pending)
+   * - R6
+     - Test mode reset the DAC with TCODE on its bottom plates, so every test threshold fell at mid scale: 171 LSB off at 341.
+     - misses test_threshold
+     - The DAC resets only at its fixed reset code in both modes; TCODE is loaded after the reset opens and only decisions made at TCODE are counted.
+     - testmode bench at 341 on every corner; logic bench at 64 and 960
+     - testmode bench met; logic bench not built yet (pending)
+   * - R7
+     - A comparator noise of 1 mV rms gives about 1 LSB rms at 0 dB and an SNR near 50.5 dB.
+     - misses the SNDR stretch row
+     - Comparator noise budget 0.6 mV rms at its input.
+     - comparator .noise block run; the model's noise and SNDR figures
+     - a .noise estimate of the first stage gave 0.33 mV rms at tt (doc/kc_comparator.md); the model is not built yet (pending)
+   * - R8
+     - A serial test-mode bisection needs about 18 frames in a row at each corner, which would set the CI time alone.
+     - degrades margin (CI time)
+     - Searches run in rounds of six parallel frames, and the test-mode search starts from the normal-mode transition.
+     - CI wall time and the CPU time of a frame, recorded in the README
+     - recorded in the README
+   * - R9
+     - The reference paper's stacking equations take C1's sampled plate as the output; here it is C2's top, and they misstate the 0 dB gain by about 0.25 %.
+     - misses model_agreement
+     - The charge model is written from charge conservation of this stacking order with every plate node's load (model/kcmodel).
+     - model agreement at every corner
+     - the charge model exists and sizes the DAC; the agreement bench is not built yet (pending)
+   * - S1
+     - The +6 dB match capacitors shrink the DAC about code 512 while the stacked signal pivots at DeltaV = 0, so dark pixels below about 7 mV read 0 and full scale reads about 997.
+     - misses dark range and full scale at +6 dB
+     - The match capacitors' far plates step by VCM after the reset, which leaves the pivot unmoved. The DAC is reset at a fixed code above 512 (527) that moves the pivot to code 0 despite the comparator's load, at every gain.
+     - own rows dark_unclipped (DeltaV = 0 at +6 dB reads 1 to 32) and top_in_range (0.225 V at +6 dB converts, 900 to 1022)
+     - both met at every corner
+   * - S2
+     - The +6 dB range check at code 264 sits 8 mV above full scale in DeltaV, where the comparator offset counts undivided, so columns with more than about +10 mV offset force in-range pixels to 1023.
+     - misses top codes in about 4 % of columns
+     - Thresholds set with the match capacitors connected: DeltaV = 0.565 V at 0 dB (code 604) and 0.29 V at +6 dB (code 331), more than three offset sigmas above full scale while the stack stays above −0.1 V.
+     - own rows top_in_range and overrange; a near-full-scale +6 dB case with a three-sigma comparator offset
+     - top_in_range and overrange met at every corner; the three-sigma case needs a comparator with a planted offset or the model, and is pending
