@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the benches' post scripts run as python3 from the sign-off, so the environment comes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all logic python convert test check clean
+.PHONY: all logic python convert test check plots clean
 
 all: logic python
 
@@ -33,6 +33,11 @@ test: python
 
 check: all test
 	scripts/signoff-all $(CONFIGS)
+
+# the datasheet's transfer plot, from the convert runs of the last signoff run
+plots: python
+	python -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
+	python scripts/plot_transfer.py $(foreach corner,tt ss_cold ff_hot,build/signoff/keelcolumn/spec/convert/$(corner)) doc/figures/transfer.png
 
 clean:
 	rm -rf build

@@ -18,26 +18,26 @@ The falling edge is ordered so that the switches open before anything disturbs V
 
 ## Results
 
-Each figure comes from the schematic, run with `signoff sim signoff/keelcolumn.toml bootstrap --corner CORNER` on benches/bootstrap.sp. The bench drives VIN through 2 kohm with 5 ns edges and PHI through 50 ohm and a sky130_fd_sc_hd__dlygate4sd3_1, and loads every output with a 2 pF cap_mim_m3_1 and 20 fF. A second instance with 16 kohm on its first plate gives the on-resistance at 0.1 mA.
+Each figure comes from the schematic, run with `signoff sim signoff/keelcolumn.toml bootstrap --corner tt,ss_cold,ff_hot --samples 0` on benches/bootstrap.sp with the sign-off's simulator options (reltol 1e-4, Gear integration). The bench drives VIN through 2 kohm with 5 ns edges and PHI through 50 ohm and a sky130_fd_sc_hd__dlygate4sd3_1, and loads every output with a 2 pF cap_mim_m3_1 and 20 fF. A second instance with 16 kohm on its first plate gives the on-resistance at 0.1 mA.
 
 | figure | tt | ss_cold | ff_hot | requirement |
 |---|---|---|---|---|
-| vgs_min_v, vgs_max_v (VIN 0.2, 0.9, 1.6 V) | 1.689, 1.718 | 1.536, 1.561 | 1.841, 1.882 | close to VDDA |
-| settle_error_mv (1 V step, 93.75 ns, held plate) | 8.35 | 10.84 | 7.46 | |
-| ron_ohm (VIN 1.600 to 1.602 V) | 146 | 185 | 169 | 300 at ss_cold |
-| injection_mv (largest step at switch-off) | 4.57 | 3.82 | 5.30 | |
-| injection_spread_mv (over VIN 0.2, 0.9, 1.6 V) | 0.85 | 1.57 | 0.90 | |
+| vgs_min_v, vgs_max_v (VIN 0.2, 0.9, 1.6 V) | 1.696, 1.722 | 1.537, 1.560 | 1.842, 1.878 | close to VDDA |
+| settle_error_mv (1 V step, 93.75 ns, held plate) | 7.89 | 10.01 | 8.32 | |
+| ron_ohm (VIN 1.6 V) | 156 | 180 | 168 | 300 at ss_cold |
+| injection_mv (largest step at switch-off) | 4.05 | 3.01 | 6.29 | |
+| injection_spread_mv (over VIN 0.2, 0.9, 1.6 V) | 0.60 | 0.76 | 0.66 | |
 | droop_mv (1 us, 1.4 V across the switch) | 0.001 | 0.001 | 0.003 | 0.1 at ff_hot |
-| stress_steady_v | 1.83 | 1.65 | 1.99 | VDDA + 0.1 |
-| stress_v (peak, edges included) | 2.36 | 2.30 | 2.39 | |
-| overstress_ns (16 edges, worst pair) | 2.9 | 5.2 | 1.4 | |
-| energy_pj (window and following hold) | 0.34 | 0.25 | 0.52 | 1 at 1.8 V |
+| stress_steady_v | 1.80 | 1.64 | 1.98 | VDDA + 0.1 |
+| stress_v (peak, edges included) | 2.64 | 2.63 | 2.63 | |
+| overstress_ns (16 edges, worst pair) | 2.56 | 5.52 | 1.13 | |
+| energy_pj (window and following hold) | 0.32 | 0.25 | 0.50 | 1 at 1.8 V |
 
-The settling error includes the switch-off step at 1.6 V, which is the injection_mv row. A run of 5 mismatch samples at tt gave an injection spread of 0.66 to 1.25 mV and a peak stress of 2.38 to 2.48 V.
+The settling error includes the switch-off step at 1.6 V, which is the injection_mv row. In the converter the largest gate-to-VIN voltage of the sampling switches while they track is held by the row booster_vgs (2.0 V at most), from the cds bench.
 
 ## Terminal stress at the edges
 
-Away from the PHI edges no device sees more than VDDA + 0.1 V. For a few hundred picoseconds after an edge, xpass, xpasshold, xfollow and xguard see up to 2.4 V. On the rising edge the gate of xpass is pulled low while the top plate rises. On the falling edge the gate of xpass is still lifted when the switch gate and the lower plate reach VSSA. stress_steady_v excludes the 3 ns after each PHI step, and overstress_ns records the time spent above the limit. The oxide lifetime under these pulses has not been assessed.
+Away from the PHI edges no device sees more than VDDA + 0.1 V. For a few hundred picoseconds after an edge, xpass, xpasshold, xfollow and xguard see up to 2.6 V. On the rising edge the gate of xpass is pulled low while the top plate rises. On the falling edge the gate of xpass is still lifted when the switch gate and the lower plate reach VSSA. stress_steady_v excludes the 3 ns after each PHI step, and overstress_ns records the time spent above the limit. The oxide lifetime under these pulses has not been assessed.
 
 ## Open points
 

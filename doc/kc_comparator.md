@@ -18,7 +18,7 @@ kc_comparator is a four-input double-tail dynamic comparator with PMOS input pai
 
 While CLK is low, clear holds first_x and first_y at VSSA, weak devices precharge the latch nodes to VDDA and both tails are off. Only leakage flows. The NOR output latch keeps the last decision.
 
-When CLK rises, clear and tail_gate both fall a gate delay later, and each pair's tail starts to charge its first-stage nodes. The node fed by less current lags, because the PMOS inputs with the higher gate voltages conduct less. The leading node turns on its foot first and the latch pulls that side down. A detector whose trip point sits near 0.7 V flags the low side, the output latch takes the decision, and undecided falls. That stops both tails within 0.2 ns, so the inputs never reach full inversion and the first stage draws no more charge in that evaluation.
+When CLK rises, clear and tail_gate both fall a gate delay later, and each pair's tail starts to charge its first-stage nodes. The node fed by less current lags, because the PMOS inputs with the higher gate voltages conduct less. The leading node turns on its foot first and the latch pulls that side down. A detector whose trip point sits near 0.7 V flags the low side, the output latch takes the decision, and undecided falls. That stops both tails within 0.2 ns, so the inputs never reach full inversion and the first stage draws no more charge in that evaluation. Each tail also has a clamp to VSSA that closes whenever the tail is off. The clamp pulls the input channels away within the evaluation half cycle, so their charge returns to the inputs before CLK falls and before the sampling network moves, and it keeps the inputs off while the comparator rests. A resting tail that floats at 85 C keeps the inputs inverted, and their channels then couple each DAC top plate to its stack node (doc/notes/converter-hot-corner.md).
 
 When CLK falls, clear rises only after tail_gate is high, so the reset switches never carry tail current. The precharge devices are weak because a foot may still be on for a moment after the edge.
 
@@ -39,30 +39,27 @@ pfet_01v8 has a high threshold. At tt it needs a source-gate voltage of about 1.
 
 ## Results
 
-Figures come from the schematic with the testbench's floating sources (0.5 pF stacks, 0.65 pF plates), run by `signoff sim signoff/keelcolumn.toml comparator --corner CORNER` from the project root. The offset sigma comes from `--corner tt --samples 20`.
+The figures come from the schematic with the testbench's floating sources (0.5 pF stacks, 0.65 pF plates), run by `signoff sim signoff/keelcolumn.toml comparator --corner tt,ss_cold,ff_hot --samples 0` on the cell with its tail clamps and the sign-off's simulator options (reltol 1e-4, Gear integration). The offset sigma comes from the CI sign-off run named in the README (row comparator_offset, 20 fixed-seed samples at tt).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| offset_mv, nominal | 0.016 | -0.016 | -0.010 |
-| offset sigma over 20 samples (mV) | 4.58 | | |
-| resolution_mv | 0.049 | 0.048 | 0.048 |
-| delay_ns, 0.1 mV either way | 3.30 | 6.00 | 2.30 |
-| energy_pj a decision (at the corner supply) | 0.349 | 0.267 | 0.455 |
-| cl_reset_ff (largest after an evaluation) | 17.7 | 17.0 | 18.3 |
-| cl_0v_ff, cl_250mv_ff, cl_500mv_ff | 15.5, 17.7, 16.2 | 15.7, 17.0, 16.3 | 13.4, 18.3, 16.7 |
-| cl_idle_0v_ff, cl_idle_250mv_ff, cl_idle_500mv_ff | 12.8, 13.3, 13.7 | 13.4, 14.0, 14.7 | 12.5, 12.9, 12.9 |
-| idle_current_na | 0.84 | 0.04 | 74 |
+| offset_mv, nominal | −0.004 | −0.006 | −0.007 |
+| offset sigma over 20 samples (mV) | 3.52 | | |
+| resolution_mv | 0.049 | 0.049 | 0.049 |
+| delay_ns, 0.1 mV either way | 4.23 | 7.98 | 2.82 |
+| energy_pj a decision (at the corner supply) | 0.43 | 0.35 | 0.53 |
+| cl_reset_ff (largest of the three levels) | 13.6 | 14.7 | 12.8 |
+| cl_0v_ff, cl_250mv_ff, cl_500mv_ff | 12.3, 12.9, 13.6 | 13.0, 13.7, 14.7 | 11.8, 12.2, 12.8 |
+| idle_current_na | 0.85 | 0.05 | 126 |
 | out_toggles in the fine ramp | 1 | 1 | 1 |
 
-The 20 offsets run from -7.96 to 7.81 mV with a mean of 0.54 mV. From the kit's coefficient the four inputs give 3.90 mV, and a 10 mV shift placed in series with one foot's gate moved the threshold by 1.35 mV, so the feet add little. The sample sigma of 4.58 mV lies within the spread expected of 20 samples around 3.9 mV. In every sample the delay stayed between 3.24 and 3.33 ns and the energy between 0.340 and 0.350 pJ.
+With the clamps the capacitance after an evaluation equals the capacitance with the clock held low. From the kit's coefficient the four inputs alone give 3.90 mV of offset sigma. The idle current at ff_hot is the leakage of the clamped tails and the latch at 85 C.
 
-OUT changed exactly once in the fine ramp at every corner (out_toggles). A scratch transient with 1 kohm sources drove inputs that alternated between +0.5 and -0.5 uV, and in a second run between +10 and -10 nV. At tt and ss_cold OUT changed exactly once in each of the 12 evaluations, and the two flags were never high together.
-
-The capacitance is taken with VPP stepped by 10 mV down and back up in two reset halves, with the other inputs within 10 mV of 0.25 V so that every evaluation decides the same way. The charge that VPP's source delivers in each window, less that of the other window, gives the capacitance after the divider by the 0.5 pF stack is taken out. After an evaluation the tails have left charge on the inputs that drains during the low half, so these values are larger than those with the clock held low (the idle figures).
+In the converter, the sum of the sampled pair lies some 6 to 9 mV below the sum of the DAC pair. A scratch ramp with that split moved the threshold by +3.1 mV with the pairs at 0.03 and 0.47 V and by −3.1 mV the other way round, and not at all at mid scale, which acts mostly as a gain error. The convert bench's fit error stayed below 0.9 LSB at every corner.
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the input-referred noise is an estimate from .noise. A scratch deck holds CLK high and tail_gate low, biases both first-stage nodes at 0.5 V through 1 GH inductors with the inputs at 0.25 V, and reads the noise at v(first_x, first_y) referred to VPP. The first stage integrates its noise current for a time T, so the density is weighted by sinc^2(pi f T) and integrated from 1 kHz to 100 GHz. T is the time from CLK rising to first_x crossing 0.5 V in a transient with a 0.1 mV input. The latch's own noise, divided by the first-stage gain of about 7, is left out.
+ngspice has no periodic noise analysis, so the input-referred noise is an estimate from .noise. A scratch deck holds CLK high and tail_gate low, biases both first-stage nodes at 0.5 V through 1 GH inductors with the inputs at 0.25 V, and reads the noise at v(first_x, first_y) referred to VPP. The first stage integrates its noise current for a time T, so the density is weighted by sinc^2(pi f T) and integrated from 1 kHz to 100 GHz. T is the time from CLK rising to first_x crossing 0.5 V in a transient with a 0.1 mV input. The latch's own noise, divided by the first-stage gain of about 7, is left out. These estimates were made before the tail clamps were added.
 
 | corner | white density | T | noise estimate |
 |---|---|---|---|
@@ -76,4 +73,4 @@ The kickback that each pair's channel charge puts on its sources cancels when bo
 
 ## Not covered
 
-The cell is a schematic with no wire loads. Noise is the estimate above and not a transient result. Mismatch was run at tt only. The range-check extremes, the kickback sweeps and the input levels between 0 and 0.5 V other than the capacitance steps were run in scratch decks, not in the testbench. The supply crossings that the specification allows beyond the three corners were not run.
+The cell is a schematic with no wire loads. Noise is the estimate above and not a transient result, and was not repeated with the tail clamps. Mismatch was run at tt only. The range-check extremes, the kickback sweeps and the input levels between 0 and 0.5 V other than the capacitance steps were run in scratch decks, not in the testbench. The supply crossings that the specification allows beyond the three corners were not run.
