@@ -34,7 +34,7 @@ Above the selected full scale the code is 1023, below zero it is 0.
 
 ## Frame
 
-A frame is 16 clock cycles. The first rising edge of CLK that sees RST_N high starts frame 0. VIN must hold VRST through the first three half cycles of a frame (0 to 93.75 ns after the rising edge that starts it), move to VSIG in the fourth, and hold VSIG through the seventh (to 218.75 ns). GAIN, TEST and TCODE are sampled at the rising edge that starts a frame. D changes at the rising edge that starts the next frame, when DRDY rises, and holds for the whole frame. The first frame after reset converts normally and needs no dummy frame.
+A frame is 16 clock cycles. The first rising edge of CLK that sees RST_N high starts frame 0. VIN must hold VRST through the first three half cycles of a frame (0 to 93.75 ns after the rising edge that starts it), move to VSIG in the fourth, and hold VSIG through the seventh (to 218.75 ns). GAIN, TEST and TCODE are sampled at the rising edge that starts a frame. D changes at the rising edge that starts the next frame, when DRDY rises, and holds for the whole frame. The first frame after reset converts with the supplies ramped from zero just before it; in the cds bench it read at most one code above later frames of the same input.
 
 ## Transfer
 
@@ -50,6 +50,6 @@ A tester finds a column's comparator threshold at a code as follows:
 
 1. Set GAIN, TEST high and TCODE to the code.
 2. Drive DeltaV in steps around the expected level, one frame each, and read D at each DRDY.
-3. The threshold lies between the largest DeltaV that gives D of 5 or less and the smallest that gives D of 6 or more; comparator noise spreads the counts over a few steps around it.
+3. The threshold lies between the largest DeltaV that gives D below 5 and the smallest that gives D of 5 or more; comparator noise spreads the counts over a few steps around it.
 
 An over-range pixel gives a count of 10 in test mode, as it gives 1023 in normal mode.
