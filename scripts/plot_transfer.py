@@ -4,6 +4,7 @@ Each RUN_FOLDER is a convert bench's run folder (it holds frames.txt), named by 
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -17,7 +18,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "post")
 
 from frames import frames, read_table  # noqa: E402
 
-LOGIC_SUPPLY = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
+
+
+def logic_supply(folder):
+    """The logic supply that the run's own deck set, the last .param vddd in it."""
+    found = re.findall(r"(?im)^\.param\s+vddd\s*=\s*([0-9.eE+-]+)", (folder / "run.sp").read_text())
+    if not found:
+        raise SystemExit(f"{folder}/run.sp sets no vddd")
+    return float(found[-1])
 
 
 def main(argv):
@@ -27,7 +35,7 @@ def main(argv):
     figure, (transfer, residual) = plt.subplots(2, 1, figsize=(5.5, 5.0), sharex=True, gridspec_kw={"height_ratios": [2, 1]})
     for folder in map(Path, folders):
         corner = folder.name
-        found = frames(read_table(folder / "frames.txt"), LOGIC_SUPPLY[corner] / 2)
+        found = frames(read_table(folder / "frames.txt"), logic_supply(folder) / 2)
         delta = np.array([frame.delta * 1e3 for frame in found])
         codes = np.array([frame.code for frame in found])
         slope, offset = np.polyfit(delta, codes, 1)

@@ -9,11 +9,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from frames import BenchDataError, fit_error, frames, logic_level, ratio_error_pct, read_table, spread, window_peak  # noqa: E402
+from frames import (RESET_TRACKING_NS, SIGNAL_TRACKING_NS, BenchDataError, fit_error, frames, logic_level,  # noqa: E402
+                    ratio_error_pct, read_table, spread, window_peak)
 
 LSB_MV_0DB = 500.0 / 1024
-RESET_TRACKING_NS = (20.0, 90.0)     # half cycles 0 to 2, away from their edges
-SIGNAL_TRACKING_NS = (145.0, 215.0)  # half cycles 4 to 6
 
 
 def expect(found, count, bench):

@@ -11,6 +11,8 @@ FRAME_NS = 1000.0
 RESET_SAMPLED_NS = 85.0     # inside the RST window, half cycles 0 to 2
 SIGNAL_SAMPLED_NS = 210.0   # inside the SIG window, half cycles 4 to 6
 CODE_READ_NS = 31.25        # middle of the strobe's clock cycle
+RESET_TRACKING_NS = (20.0, 90.0)     # RST booster on, away from the edges of half cycles 0 to 2
+SIGNAL_TRACKING_NS = (145.0, 215.0)  # SIG booster on, half cycles 4 to 6
 BITS = [f"d{bit}" for bit in range(9, -1, -1)]
 
 
