@@ -17,7 +17,7 @@ keelcolumn is a 10-bit, 1 MS/s column-parallel SAR converter for a CMOS image se
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/keelcolumn.toml` made by `.ci/run` on a fresh clone of commit 436b0be with an empty HOME. All are from the schematic, with the estimated plate and wire loads of netlists/keelcolumn.spice, since no block is drawn yet. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+Every figure below comes from one run of `signoff run signoff/keelcolumn.toml` made by `.ci/run` on a fresh clone of commit 436b0be with an empty HOME. A second such run, on commit dc5ca1a after changes to documents and measurement code, gave identical values. All are from the schematic, with the estimated plate and wire loads of netlists/keelcolumn.spice, since no block is drawn yet. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -56,7 +56,7 @@ make check      # the tests, signoff run on every configuration in signoff/, and
 
 ## Time
 
-One simulated frame of the whole converter costs about 26 s of CPU on one thread at tt: the convert bench, eight frames and the 0.19 us start-up, took 218.7 s of user time in `signoff sim signoff/keelcolumn.toml convert --corner tt` under /usr/bin/time. The CI run above took 19 min 50 s of wall time and 140 min of CPU on 8 cores. The testmode bench searches in rounds of six frames run side by side and starts its test-mode search from the normal-mode transition: 30 frames a corner.
+One simulated frame of the whole converter costs about 26 s of CPU on one thread at tt: the convert bench, eight frames and the 0.19 us start-up, took 218.7 s of user time in `signoff sim signoff/keelcolumn.toml convert --corner tt` under /usr/bin/time. The first CI run above took 19 min 50 s of wall time and 140 min of CPU on 8 cores, the second 19 min 24 s. The testmode bench searches in rounds of six frames run side by side and starts its test-mode search from the normal-mode transition: 30 frames a corner.
 
 ## Clock duty
 
