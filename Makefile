@@ -6,9 +6,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the benches' post scripts run as python3 from the sign-off, so the environment comes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all logic python convert test check plots clean
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: logic python
+.PHONY: all logic python layout convert test check plots clean
+
+all: logic python layout
 
 logic: build/kc_sar_cosim.so
 
@@ -23,6 +26,15 @@ $(VENV)/ready:
 build/kc_sar_cosim.so: rtl/kc_sar_cosim.v rtl/kc_sar.sv
 	mkdir -p build
 	cd build && rm -f kc_sar_cosim.so && ngspice -- $(VLNGGEN) --x-initial-edge ../rtl/kc_sar_cosim.v ../rtl/kc_sar.sv
+	test -f $@
+
+layout: $(LAYOUTS)
+
+# magic exits 0 on most script errors, hence the test for the file
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || (cat build/layout/$*.log; exit 1)
 	test -f $@
 
 convert: all

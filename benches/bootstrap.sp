@@ -87,7 +87,7 @@ let injection = 1e3 * max(abs(step_top), abs(step_bottom))
 meas tran droop_low_start find v(out1) at=600n > /dev/null
 meas tran droop_low_end find v(out1) at=1600n > /dev/null
 meas tran droop_high_start find v(out1) at=2100n > /dev/null
-meas tran droop_high_end find v(out1) at=3100n > /dev/null
+meas tran droop_high_end find v(out1) at=2990n > /dev/null
 let droop = 1e3 * max(abs(droop_low_end - droop_low_start), abs(droop_high_end - droop_high_start))
 
 * settling after a 1 V step

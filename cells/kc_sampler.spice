@@ -27,27 +27,39 @@ xdmid MID G_MID VDDA VSSA kc_sampler_gate
 xdsix SIX G_SIX VDDA VSSA kc_sampler_gate
 
 * half I
-xc1i S1I B1I sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF: kT/C of the stack and settling in 94 ns from 2 kohm; metal3 on the base plate
-xc2i OUT S2I sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF, metal3 on the input plate, so the output sees only the top plate
+xc1i_0 S1I B1I sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ four 0.5 pF units make 2 pF: kT/C of the stack and settling in 94 ns from 2 kohm; metal3 on the base plate; units for a common centroid
+xc1i_1 S1I B1I sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xc1i_2 S1I B1I sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xc1i_3 S1I B1I sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xc2i_0 OUT S2I sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 2 pF as c1, metal3 on the input plate, so the output sees only the top plate
+xc2i_1 OUT S2I sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xc2i_2 OUT S2I sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xc2i_3 OUT S2I sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xgp1i B1I G_GP1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in series with the input during tracking: about 250 ohm
 xgp2i OUT G_GP2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in series with the input like gp1 and the same size, so both windows of a side settle alike
 xbase1i B1I G_BASE1I BASE VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the stack's return current, settles in a few ns
-xtop2i S2I G_TOP2B VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high vt and long: off with 1.9 V across it for the whole conversion; the top plate floats in phase 2, so little charge flows
+xtop2i S2I G_TOP2B VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so S2 stays within 0.1 V of VDDA while the join moves 1.3 pC through it; high vt, since it is off with 1.9 V across it for the rest of the frame
 xbase2i S2I G_BASE2 BASE VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ moves about 1 pC in the share step
-xjoinni S1I G_JOIN OUT VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts at the share levels, 0 to 0.5 V
-xjoinpi S1I G_JOINB OUT VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts at the phase 3 levels, up to 1.5 V
+xjoinni S1I G_JOIN OUT VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with the pmos, joins the tops near VDDA/2 in phase 3, where both devices are weak at ss_cold
+xjoinpi S1I G_JOINB OUT VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nmos, conducts at the phase 3 levels up to 1.5 V
 xmidi S2I G_MID S1I VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stack and equalize, 0 to 0.75 V, one junction on the mid node
 
 * half II
-xc1ii S1II B1II sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ as half I
-xc2ii T2II S2II sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ as half I
+xc1ii_0 S1II B1II sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ as half I
+xc1ii_1 S1II B1II sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xc1ii_2 S1II B1II sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xc1ii_3 S1II B1II sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xc2ii_0 T2II S2II sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ as half I
+xc2ii_1 T2II S2II sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xc2ii_2 T2II S2II sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xc2ii_3 T2II S2II sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xgp1ii B1II G_GP1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as half I
 xgp2ii T2II G_GP2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as half I
 xbase1ii B1II G_BASE1II BASE VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as half I
-xtop2ii S2II G_TOP2B VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as half I
+xtop2ii S2II G_TOP2B VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as half I
 xbase2ii S2II G_BASE2 BASE VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as half I
-xjoinnii S1II G_JOIN T2II VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as half I
-xjoinpii S1II G_JOINB T2II VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as half I
+xjoinnii S1II G_JOIN T2II VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as half I
+xjoinpii S1II G_JOINB T2II VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as half I
 xmidii S2II G_MID S1II VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as half I
 
 * half I on half II at +6 dB

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the specification and the plan and working concrete cases through them. Findings R1 to R9 came from the first review, S1 and S2 from a second reading of the plan. No circuit was simulated in either review. Status gives what has been run on the schematic so far, and the sign-off run recorded in the README gives every figure at every corner.
+The plan was reviewed before design work by reading the specification and the plan and working concrete cases through them. Findings R1 to R9 came from the first review, S1 and S2 from a second reading of the plan. No circuit was simulated in either review. Findings R10 to R17 came from a review of the landed converter, which ran it on the schematic and ran the DAC's capacitor arrays alone over mismatch. Status gives what has been run so far, and the sign-off run recorded in the README gives every figure at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -79,3 +79,51 @@ The plan was reviewed before design work by reading the specification and the pl
      - Thresholds set with the match capacitors connected: DeltaV = 0.565 V at 0 dB (code 604) and 0.29 V at +6 dB (code 331), more than three offset sigmas above full scale while the stack stays above −0.1 V.
      - own rows top_in_range and overrange; a near-full-scale +6 dB case with a three-sigma comparator offset
      - top_in_range and overrange met at every corner; the three-sigma case needs a comparator with a planted offset or the model, and is pending
+   * - R10
+     - At ss_cold, 0 dB, VRST 1.5 V and DeltaV 0.05 V, C2's input plates reach 2.35 V in phase 3 and S1 of the N side 1.94 V from phase 2: top2 cannot hold S2 at VDDA against the join's charge, and B1 of the N side moves to VREF before the join.
+     - blocks the function (reliability)
+     - B1 held at VSSA from the join to the range check and moved to BASE with the stack, a wide high-Vt top2 and a wider join, base plates kept at BASE through the equalize half. The range thresholds follow the new share state of the N side.
+     - own rows device_stress_v (1.98 V) and junction_forward_v (0.3 V) from the stress bench, over in-range frames at VRST 1.5 V at each gain and an over-range frame, at every corner
+     - pending after five recorded attempts (doc/notes/sampler-share-float.md): 1.93 V and 0.33 V at ss_cold, 2.13 V and 0.35 V at tt, 2.30 V and 0.34 V at ff_hot on the schematic, all from the booster's turn-off at the end of the reset window
+   * - R11
+     - The first frame after reset reads 2 to 3 codes below later frames of the same input near the top of the 0 dB range, and the cds bench measured that first frame.
+     - misses cds_rejection margin; a false datasheet claim
+     - The equalize half now drives the input plates to BASE through base2 and mid, so every frame, the first one included, starts from the same plate levels, and reset holds that state.
+     - own row first_frame (1 code) from the cds bench, whose VRST sweep now follows two frames at DeltaV 0.45 V
+     - see the README's results table
+   * - R12
+     - The planned error model leaves out the tracking factor of the sampling windows and the comparator's kickback gain, which put the transistor codes 3 to 10 LSB from the model at full scale.
+     - misses model_agreement
+     - Every term of 0.1 LSB or more at full scale goes into the model with its parameter from a block run at the same corner.
+     - model_agreement at every corner
+     - the error model is not built yet (pending)
+   * - R13
+     - The comparator has no operating point with gain for .noise, and KLU breaks .noise.
+     - misses the noise row
+     - A noise deck that freezes the first stage in mid-integration, with KLU off.
+     - noise row
+     - not built yet (pending)
+   * - R14
+     - A bridge of 32/33 unit makes every 32nd code about 3 LSB wide without a missing code, so no missing-code row catches it, and an undrawn kc_dac would never have its bridge sized from extraction.
+     - the planted bridge fault passes
+     - kc_dac is drawn, and its bridge is sized by model/kcmodel/extracted.py from the extracted units and LOW load. An own binding row holds the model's DNL within 1 LSB.
+     - kc_dac's configuration (row dac_carry, the step at the bridge's carry); the model's DNL row
+     - kc_dac drawn and signed off, bridge from extraction; the model's DNL row is not built yet (pending)
+   * - R15
+     - The dark code grows with the gain (about 10 at 0 dB, 18 to 25 at +6 dB) and lies within one or two offset sigmas of code 0 at −6 dB.
+     - misses dark_unclipped after extraction; dark clipping in many columns at −6 dB
+     - kc_sar holds one DAC reset code per gain, set from simulation of the extracted network, and each range threshold keeps its distance from the reset code of its gain.
+     - own rows dark_unclipped, dark_0db and dark_minus6 (12 to 32 at every corner) and dark_minus6_columns (no sample at code 0 in the 20-sample offset run)
+     - see the README's results table
+   * - R16
+     - A behavioural comparator that compares the DAC code with the code of the selected gain decides the range check wrongly, and a reset test that counts unknowns only after frame 0 passes a missing reset of D.
+     - logic_bench fails on correct logic or misses range-path bugs
+     - The behavioural comparator follows the switch outputs, and the reset test counts from just after RST_N falls.
+     - logic_bench, logic_reset
+     - not built yet (pending)
+   * - R17
+     - With 4 x 4 um units (0.7 % sigma each) |DNL| reaches 1 LSB somewhere in 39 % of fixed-seed columns.
+     - misses the DNL row over mismatch in most columns
+     - MSB units of 11 x 11 um (124 um², 0.25 % sigma), LSB units kept at 4 x 4 um, bridge, switches and gain-match capacitors resized with them (doc/design.md, section "DAC units").
+     - model/kcmodel/mismatch.py over 400 fixed-seed columns; the model's 1000-column row
+     - every one of 400 fixed-seed columns within 1 LSB; the 1000-column model row is not built yet (pending)

@@ -1,11 +1,13 @@
 .subckt keelcolumn VIN VREF VCM CLK RST_N GAIN2 GAIN1 GAIN0 TEST TCODE9 TCODE8 TCODE7 TCODE6 TCODE5 TCODE4 TCODE3 TCODE2 TCODE1 TCODE0 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DRDY DEC VDDA VSSA VDDD VSSD
 
 * logic
-xlogic CLK RST_N GAIN2 GAIN1 GAIN0 TEST TCODE9 TCODE8 TCODE7 TCODE6 TCODE5 TCODE4 TCODE3 TCODE2 TCODE1 TCODE0 CMP L_GPR L_GPS L_TOP2 L_JOIN L_BASE1I L_BASE1II L_BASE2 L_MID L_SIX L_PHIR L_PHIS L_DACRST L_MCA L_MCB L_MCSTEP L_CMPCLK L_B9 L_B8 L_B7 L_B6 L_B5 L_B4 L_B3 L_B2 L_B1 L_B0 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DRDY DEC kc_logic
+xlogic CLK RST_N GAIN2 GAIN1 GAIN0 TEST TCODE9 TCODE8 TCODE7 TCODE6 TCODE5 TCODE4 TCODE3 TCODE2 TCODE1 TCODE0 CMP L_GPR L_GPS L_G1P L_G1N L_TOP2 L_JOIN L_BASE1I L_BASE1II L_BASE2 L_MID L_SIX L_PHIR L_PHIS L_DACRST L_MCA L_MCB L_MCSTEP L_CMPCLK L_B9 L_B8 L_B7 L_B6 L_B5 L_B4 L_B3 L_B2 L_B1 L_B0 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DRDY DEC kc_logic
 
 * kit cells at the logic boundary
 xkgpr L_GPR VSSD VSSD VDDD VDDD GPR sky130_fd_sc_hd__buf_2
 xkgps L_GPS VSSD VSSD VDDD VDDD GPS sky130_fd_sc_hd__buf_2
+xkg1p L_G1P VSSD VSSD VDDD VDDD G1P sky130_fd_sc_hd__buf_2
+xkg1n L_G1N VSSD VSSD VDDD VDDD G1N sky130_fd_sc_hd__buf_2
 xktop2 L_TOP2 VSSD VSSD VDDD VDDD TOP2 sky130_fd_sc_hd__buf_2
 xkjoin L_JOIN VSSD VSSD VDDD VDDD JOIN sky130_fd_sc_hd__buf_2
 xkbase1i L_BASE1I VSSD VSSD VDDD VDDD BASE1I sky130_fd_sc_hd__buf_2
@@ -45,38 +47,22 @@ xkcmp COUT VSSD VSSD VDDD VDDD CMP sky130_fd_sc_hd__buf_1
 * sampling
 xboostr VIN VIN PHIR S1I_P S1II_P S2I_N S2II_N VDDA VSSA kc_bootstrap
 xboosts VIN VIN PHIS S2I_P S2II_P S1I_N S1II_N VDDA VSSA kc_bootstrap
-xsamplep S1I_P S2I_P S1II_P S2II_P B1I_P B1II_P T2II_P VPP VSSA GPR GPS TOP2 JOIN BASE1I BASE1II BASE2 MID SIX VDDA VSSA kc_sampler
-xsamplen S1I_N S2I_N S1II_N S2II_N B1I_N B1II_N T2II_N VNN VREF GPS GPR TOP2 JOIN BASE1I BASE1II BASE2 MID SIX VDDA VSSA kc_sampler
+xsamplep S1I_P S2I_P S1II_P S2II_P B1I_P B1II_P T2II_P VPP VSSA G1P GPS TOP2 JOIN BASE1I BASE1II BASE2 MID SIX VDDA VSSA kc_sampler
+xsamplen S1I_N S2I_N S1II_N S2II_N B1I_N B1II_N T2II_N VNN VREF G1N GPR TOP2 JOIN BASE1I BASE1II BASE2 MID SIX VDDA VSSA kc_sampler
 
 * dac and comparator
 xdacp VDACP LOW_P BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 DACRST MCA MCB MCSTEP VREF VCM VSSA VDDA VSSA kc_dac
 xdacn VDACN LOW_N BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 DACRST MCA MCB MCSTEP VREF VCM VREF VDDA VSSA kc_dac
 xcomp VPP VDACP VDACN VNN CMPCLK COUT VDDA VSSA kc_comparator
 
-* estimated loads until the blocks are drawn: metal3 plate of a 2 pF MIM at 12.37 aF/um2 and 40.99 aF/um, straps and runs
+* estimated wire loads between the blocks and at the logic boundary
 cvin VIN VSSA 20f
-cs1ip S1I_P VSSA 2f
-cs2ip S2I_P VSSA 19.55f
-cb1ip B1I_P VSSA 17.55f
-cs1iip S1II_P VSSA 2f
-cs2iip S2II_P VSSA 19.55f
-cb1iip B1II_P VSSA 17.55f
-ct2iip T2II_P VSSA 2f
-cs1in S1I_N VSSA 2f
-cs2in S2I_N VSSA 19.55f
-cb1in B1I_N VSSA 17.55f
-cs1iin S1II_N VSSA 2f
-cs2iin S2II_N VSSA 19.55f
-cb1iin B1II_N VSSA 17.55f
-ct2iin T2II_N VSSA 2f
 cvpp VPP VSSA 5f
 cvnn VNN VSSA 5f
-cvdacp VDACP VSSA 10f
-cvdacn VDACN VSSA 10f
-clowp LOW_P VSSA 3f
-clown LOW_N VSSA 3f
 cwgpr GPR VSSD 5f
 cwgps GPS VSSD 5f
+cwg1p G1P VSSD 5f
+cwg1n G1N VSSD 5f
 cwtop2 TOP2 VSSD 5f
 cwjoin JOIN VSSD 5f
 cwbase1i BASE1I VSSD 5f

@@ -7,6 +7,8 @@ module kc_sar (
   input  logic       cmp,
   output logic       gpr,
   output logic       gps,
+  output logic       g1p,
+  output logic       g1n,
   output logic       top2,
   output logic       \join ,
   output logic       base1i,
@@ -28,9 +30,13 @@ module kc_sar (
 );
 
   // DAC codes, tuned from simulation
-  localparam logic [9:0] RESET_CODE    = 10'd527;
-  localparam logic [9:0] THRESHOLD_0DB = 10'd604;
-  localparam logic [9:0] THRESHOLD_6DB = 10'd331;
+  // the reset code sets the dark code of each gain, and each range threshold
+  // keeps its distance from the reset code of its gain
+  localparam logic [9:0] RESET_MINUS6  = 10'd524;
+  localparam logic [9:0] RESET_0DB     = 10'd512;
+  localparam logic [9:0] RESET_PLUS6   = 10'd478;
+  localparam logic [9:0] THRESHOLD_0DB = RESET_0DB + 10'd333;
+  localparam logic [9:0] THRESHOLD_6DB = RESET_PLUS6 + 10'd60;
   localparam logic [9:0] MIDSCALE      = 10'd512;
 
   // cycle c holds half cycles 2c and 2c + 1, so a falling-edge register
@@ -44,10 +50,11 @@ module kc_sar (
   logic [9:0] test_code;
 
   logic       phir_rise, phis_rise, join_rise, mid_rise;
-  logic       join_fall, mid_fall, cmp_enable;
+  logic       join_fall, mid_fall, base2_fall, hold_fall, cmp_enable;
+  logic       base1i_fall, base1ii_fall, sample_rise;
 
   logic       over, over_now, in_range, stack_edge, bit_edge, decision;
-  logic [9:0] trial, sar_next, result;
+  logic [9:0] trial, sar_next, result, reset_code;
   logic [3:0] count, count_next;
 
   assign next_cycle = cycle + 4'd1;
@@ -67,6 +74,7 @@ module kc_sar (
       phis_rise <= 1'b0;
       join_rise <= 1'b0;
       mid_rise  <= 1'b1;
+      sample_rise <= 1'b0;
       drdy      <= 1'b0;
       d         <= 10'd0;
     end else begin
@@ -77,6 +85,7 @@ module kc_sar (
       phis_rise <= next_cycle == 4'd2 || next_cycle == 4'd3;
       join_rise <= next_cycle >= 4'd4;
       mid_rise  <= next_cycle != 4'd0;
+      sample_rise <= next_cycle <= 4'd3;
       drdy      <= frame_end && running;
 
       if (frame_end && running)
@@ -91,6 +100,8 @@ module kc_sar (
       end
     end
   end
+
+  assign reset_code = minus6 ? RESET_MINUS6 : plus6 ? RESET_PLUS6 : RESET_0DB;
 
   // range check and decisions
   assign stack_edge = cycle >= 4'd5 && cycle <= 4'd14;
@@ -112,15 +123,16 @@ module kc_sar (
       gpr        <= 1'b1;
       gps        <= 1'b1;
       top2       <= 1'b0;
-      base1i     <= 1'b0;
-      base1ii    <= 1'b0;
-      base2      <= 1'b0;
+      base1i_fall  <= 1'b1;
+      base1ii_fall <= 1'b1;
+      base2_fall <= 1'b1;
+      hold_fall  <= 1'b0;
       join_fall  <= 1'b0;
       six        <= 1'b0;
       mid_fall   <= 1'b1;
       mcstep     <= 1'b0;
       cmp_enable <= 1'b0;
-      b          <= RESET_CODE;
+      b          <= RESET_0DB;
       over       <= 1'b0;
       count      <= 4'd0;
       dec        <= 1'b0;
@@ -129,9 +141,10 @@ module kc_sar (
       gpr        <= cycle == 4'd15 || cycle == 4'd0;
       gps        <= cycle == 4'd15 || cycle <= 4'd2;
       top2       <= cycle == 4'd3;
-      base1ii    <= cycle >= 4'd3 && cycle <= 4'd14;
-      base1i     <= cycle == 4'd3 || cycle == 4'd4 || (stack_edge && !(plus6 && in_range));
-      base2      <= cycle == 4'd4 || (stack_edge && (minus6 || over_now));
+      base1ii_fall <= stack_edge || cycle == 4'd15;
+      base1i_fall  <= (stack_edge && !(plus6 && in_range)) || cycle == 4'd15;
+      hold_fall  <= cycle == 4'd3 || cycle == 4'd4;
+      base2_fall <= cycle == 4'd4 || (stack_edge && (minus6 || over_now)) || cycle == 4'd15;
       join_fall  <= cycle == 4'd3 || cycle == 4'd4 || (stack_edge && (minus6 || over_now));
       six        <= stack_edge && plus6 && in_range;
       mid_fall   <= cycle == 4'd15 || (stack_edge && !minus6 && in_range);
@@ -145,13 +158,13 @@ module kc_sar (
 
       // DAC code
       if (cycle == 4'd4)
-        b <= minus6 ? RESET_CODE : plus6 ? THRESHOLD_6DB : THRESHOLD_0DB;
+        b <= minus6 ? RESET_MINUS6 : plus6 ? THRESHOLD_6DB : THRESHOLD_0DB;
       else if (cycle == 4'd5)
         b <= test_mode ? test_code : MIDSCALE;
       else if (bit_edge && !frame_end && !test_mode)
         b <= sar_next;
       else if (frame_end || cycle <= 4'd3)
-        b <= RESET_CODE;
+        b <= reset_code;
 
       if (bit_edge) begin
         dec   <= decision;
@@ -170,6 +183,16 @@ module kc_sar (
   assign phis    = phis_rise & gps;
   assign \join   = join_rise & join_fall;
   assign mid     = mid_rise & mid_fall;
+  assign base2   = mid_rise & base2_fall;
+  assign base1i  = mid_rise & base1i_fall;
+  assign base1ii = mid_rise & base1ii_fall;
+
+  // the base plates of C1 stay at VSSA from the join to the range check and
+  // move to BASE with the stack, so no plate floats while another one steps.
+  // they stay at BASE through the equalize half, so g1n, which would short VREF
+  // to VSSA on the n side, waits for the next frame.
+  assign g1p     = gpr | (join_rise & hold_fall);
+  assign g1n     = (gps & sample_rise) | (join_rise & hold_fall);
   assign mca     = !minus6;
   assign mcb     = plus6;
 

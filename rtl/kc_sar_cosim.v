@@ -4,20 +4,20 @@
 // joins them in that order.
 module kc_sar_cosim (
   input  [16:0] din,
-  output [15:0] dout_switch,
+  output [17:0] dout_switch,
   output [21:0] dout_code
 );
 
   wire       clk, rst_n, test, cmp;
   wire [2:0] gain;
   wire [9:0] tcode;
-  wire       gpr, gps, top2, join_switch, base1i, base1ii, base2, mid, six;
+  wire       gpr, gps, g1p, g1n, top2, join_switch, base1i, base1ii, base2, mid, six;
   wire       phir, phis, dacrst, mca, mcb, mcstep, cmpclk, drdy, dec;
   wire [9:0] b, d;
 
   assign {clk, rst_n, gain, test, tcode, cmp} = din;
 
-  assign dout_switch = {gpr, gps, top2, join_switch, base1i, base1ii, base2, mid,
+  assign dout_switch = {gpr, gps, g1p, g1n, top2, join_switch, base1i, base1ii, base2, mid,
                         six, phir, phis, dacrst, mca, mcb, mcstep, cmpclk};
   assign dout_code   = {b, d, drdy, dec};
 
@@ -30,6 +30,8 @@ module kc_sar_cosim (
     .cmp     (cmp),
     .gpr     (gpr),
     .gps     (gps),
+    .g1p     (g1p),
+    .g1n     (g1n),
     .top2    (top2),
     .\join   (join_switch),
     .base1i  (base1i),

@@ -73,3 +73,45 @@ def test_pivot_code_moves_with_load():
     code = pivot_code(loaded)
     assert 560 <= code <= 564
     assert abs(dac_level(loaded, 0, code)) < 0.5 / 1024
+
+
+def test_split_dac_is_linear_without_mismatch():
+    from kcmodel.mismatch import Arrays, dnl, levels, draw
+    import numpy as np
+
+    class Still:
+        def standard_normal(self):
+            return 0.0
+
+    arrays = Arrays(msb_side_um=11.0)
+    positive = levels(draw(arrays, Still()))
+    negative = levels(draw(arrays, Still()))
+    assert np.abs(dnl(positive - negative[::-1])).max() < 0.05
+
+
+def test_split_dac_shows_a_short_bridge_at_every_carry():
+    from kcmodel.mismatch import Arrays, dnl, levels, draw
+    import numpy as np
+
+    class Still:
+        def standard_normal(self):
+            return 0.0
+
+    good = Arrays(msb_side_um=11.0)
+    short = Arrays(msb_side_um=11.0, bridge=good.bridge * 0.9)
+    difference = levels(draw(short, Still())) - levels(draw(short, Still()))[::-1]
+    errors = dnl(difference)
+    # errors holds codes 1 to 1022, and code 32 k - 1 is the one that ends at a carry
+    carries = np.arange(30, 1022, 32)
+    assert errors[carries].min() > 2.0
+    assert np.abs(np.delete(errors, carries)).max() < 0.2
+
+
+def test_mismatch_run_is_repeatable_and_grows_with_smaller_units():
+    from kcmodel.mismatch import Arrays, run
+    import numpy as np
+    large = run(Arrays(msb_side_um=11.0), columns=40, seed=3)
+    again = run(Arrays(msb_side_um=11.0), columns=40, seed=3)
+    small = run(Arrays(msb_side_um=4.0), columns=40, seed=3)
+    assert np.array_equal(large, again)
+    assert np.median(small) > 1.5 * np.median(large)

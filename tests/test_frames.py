@@ -122,16 +122,44 @@ def run_figures(bench, folder):
 
 
 def test_cds_figures(tmp_path):
-    levels = [(vrst, vrst - 0.25) for vrst in (1.2, 1.3, 1.4, 1.5)]
-    table = bench_table([515, 514, 517, 516], levels)
-    table["vin"] = table["pixel"]
-    table["xadc.xboostr.gate"] = table["pixel"] + 1.7
-    table["xadc.xboosts.gate"] = table["pixel"] + np.where(table["time"] > 2.4e-6, 2.3, 1.7)
-    write_table(tmp_path / "frames.txt", table)
+    levels = [(1.35, 0.9), (1.35, 0.9)] + [(vrst, vrst - 0.25) for vrst in (1.2, 1.3, 1.4, 1.5)]
+    write_table(tmp_path / "frames.txt", bench_table([930, 932, 515, 514, 517, 516], levels))
     done = run_figures("cds", tmp_path)
     assert done.returncode == 0, done.stdout
+    assert "first_frame_lsb = 2" in done.stdout
     assert "shift_lsb = 3" in done.stdout
+
+
+def test_cds_first_frame_either_way(tmp_path):
+    levels = [(1.35, 0.9)] * 2 + [(1.35, 1.1)] * 4
+    for codes, text in (([935, 932], "first_frame_lsb = 3"), ([932, 935], "first_frame_lsb = 3")):
+        write_table(tmp_path / "frames.txt", bench_table(codes + [512] * 4, levels))
+        done = run_figures("cds", tmp_path)
+        assert done.returncode == 0, done.stdout
+        assert text in done.stdout
+        assert "shift_lsb = 0" in done.stdout
+
+
+def test_ends_and_offset_figures(tmp_path):
+    levels = [(1.35, 1.35), (1.35, 1.125), (1.5, 0.5), (1.35, 1.35), (1.35, 1.35)]
+    write_table(tmp_path / "frames.txt", bench_table([21, 935, 1023, 17, 14], levels))
+    done = run_figures("ends", tmp_path)
+    assert done.returncode == 0, done.stdout
+    for text in ("dark_code = 21", "top_code = 935", "overrange_code = 1023", "dark_0db_code = 17",
+                 "dark_minus6_code = 14"):
+        assert text in done.stdout
+    table = bench_table([522, 9], [(1.35, 1.1), (1.35, 1.35)])
+    table["vin"] = table["pixel"]
+    table["xadc.xboostr.gate"] = table["pixel"] + 1.7
+    table["xadc.xboosts.gate"] = table["pixel"] + np.where(table["time"] > 1.2e-6, 2.3, 1.7)
+    write_table(tmp_path / "frames.txt", table)
+    done = run_figures("offset", tmp_path)
+    assert done.returncode == 0, done.stdout
+    assert "dark_minus6_code = 9" in done.stdout
+    assert "input_mv = 4.88" in done.stdout
     assert "boost_vgs_max_v = 2.3" in done.stdout
+    write_table(tmp_path / "frames.txt", bench_table([522], [(1.35, 1.1)]))
+    assert run_figures("offset", tmp_path).returncode != 0
 
 
 def test_gain_figures(tmp_path):

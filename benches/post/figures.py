@@ -29,12 +29,13 @@ def convert(found, table):
 
 
 def cds(found, table):
-    expect(found, 4, "cds")
-    yield "shift_lsb", spread([frame.code for frame in found[:4]])
-    yield "boost_vgs_max_v", max(window_peak(table, found[:4], "xadc.xboostr.gate", "vin", [RESET_TRACKING_NS]),
-                                 window_peak(table, found[:4], "xadc.xboosts.gate", "vin", [SIGNAL_TRACKING_NS]))
-    for index, frame in enumerate(found[:4]):
-        yield f"code{index}", frame.code
+    """Frames 0 and 1 at DeltaV 0.45 V, the first after reset and a later one; frames 2 to 5 the VRST sweep."""
+    expect(found, 6, "cds")
+    codes = [frame.code for frame in found[:6]]
+    yield "first_frame_lsb", abs(codes[0] - codes[1])
+    yield "shift_lsb", spread(codes[2:6])
+    for index, code in enumerate(codes):
+        yield f"code{index}", code
 
 
 def gain(found, table):
@@ -48,18 +49,24 @@ def gain(found, table):
 
 
 def ends(found, table):
-    """+6 dB: DeltaV 0, 0.225 V and 1.0 V."""
-    expect(found, 3, "ends")
+    """+6 dB: DeltaV 0, 0.225 V and 1.0 V; then DeltaV 0 at 0 dB and at -6 dB."""
+    expect(found, 5, "ends")
     yield "dark_code", found[0].code
     yield "top_code", found[1].code
     yield "overrange_code", found[2].code
+    yield "dark_0db_code", found[3].code
+    yield "dark_minus6_code", found[4].code
 
 
 def offset(found, table):
-    expect(found, 1, "offset")
+    """Frame 0 at 0 dB and DeltaV 0.25 V, frame 1 dark at -6 dB."""
+    expect(found, 2, "offset")
     frame = found[0]
     yield "input_mv", frame.code * LSB_MV_0DB - 1e3 * frame.delta
     yield "code", frame.code
+    yield "dark_minus6_code", found[1].code
+    yield "boost_vgs_max_v", max(window_peak(table, found[:2], "xadc.xboostr.gate", "vin", [RESET_TRACKING_NS]),
+                                 window_peak(table, found[:2], "xadc.xboosts.gate", "vin", [SIGNAL_TRACKING_NS]))
 
 
 BENCHES = {"convert": convert, "cds": cds, "gain": gain, "ends": ends, "offset": offset}

@@ -8,11 +8,12 @@ Run: python3 -m kcmodel.estimate (from model/).
 import math
 from dataclasses import replace
 
-from .stack import (FEMTO, MIM_AREA_FF_PER_UM2, MIM_DW_UM, Dac, Sampler, dac_gain, dac_level,
+from .stack import (FEMTO, MIM_AREA_FF_PER_UM2, MIM_DW_UM, Dac, Sampler, bridge_for, dac_gain, dac_level,
                     metal3_plate_farads, mim_farads, pivot_code, share_gain, signal_gain)
 
 SAMPLING_SIDE_UM = 31.47
-UNIT_SIDE_UM = 4.0
+MSB_SIDE_UM = 11.0
+LSB_SIDE_UM = 4.0
 
 # estimated loads, farads
 SWITCH = 0.9 * FEMTO            # one W = 1 um plate switch terminal: junction and overlap
@@ -36,20 +37,16 @@ def sampler():
     )
 
 
-def bridge_for(unit, low_load):
-    """Series of the bridge and the LSB array (32 units and its load) equals one unit."""
-    return unit * (32 * unit + low_load) / (31 * unit + low_load)
-
-
 def side_um(farads):
     return math.sqrt(farads / FEMTO / MIM_AREA_FF_PER_UM2) - MIM_DW_UM
 
 
 def dac(top_load=None):
-    unit = mim_farads(UNIT_SIDE_UM, UNIT_SIDE_UM)
+    unit = mim_farads(MSB_SIDE_UM, MSB_SIDE_UM)
+    lsb_unit = mim_farads(LSB_SIDE_UM, LSB_SIDE_UM)
     low = DAC_LOW_WIRE + 2 * SWITCH
     top = COMPARATOR_RESET + DAC_TOP_WIRE + 3 * SWITCH if top_load is None else top_load
-    return Dac(unit=unit, bridge=bridge_for(unit, low), top_load=top, low_load=low)
+    return Dac(unit=unit, lsb_unit=lsb_unit, bridge=bridge_for(unit, lsb_unit, low), top_load=top, low_load=low)
 
 
 def match_for(plain, ratio, loaded=0.0):

@@ -115,6 +115,15 @@ def share_gain(sampler, vrst=1.35, vdda=1.8, vref=0.5, delta=0.1):
     return (spans[1] - spans[0]) / delta
 
 
+def bridge_for(unit, lsb_unit, low_load):
+    """The bridge through which 32 LSB units weigh one MSB unit on the top plate.
+
+    On the top plate an MSB unit Cm weighs as the whole low node, 32 Cl + Cb + Clow, and an
+    LSB unit Cl as the bridge Cb, so 32 Cl Cb = Cm (32 Cl + Cb + Clow).
+    """
+    return unit * (32 * lsb_unit + low_load) / (32 * lsb_unit - unit)
+
+
 @dataclass
 class Dac:
     """One side of the split 5+5 DAC. top is the MSB top plate, low the LSB top plate."""
@@ -124,17 +133,20 @@ class Dac:
     top_load: float = 0.0
     low_load: float = 0.0
     match: float = 0.0
+    lsb_unit: float = None
 
     def __post_init__(self):
+        if self.lsb_unit is None:
+            self.lsb_unit = self.unit
         if self.bridge is None:
-            self.bridge = self.unit * 32 / 31
+            self.bridge = bridge_for(self.unit, self.lsb_unit, self.low_load)
 
     def network(self, with_match):
         net = Network()
         for bit in range(5):
             net.add("top", f"p{bit + 5}", self.unit * 2 ** bit)
-            net.add("low", f"p{bit}", self.unit * 2 ** bit)
-        net.add("low", "pterm", self.unit)
+            net.add("low", f"p{bit}", self.lsb_unit * 2 ** bit)
+        net.add("low", "pterm", self.lsb_unit)
         net.add("top", "low", self.bridge)
         net.add("top", "0", self.top_load)
         net.add("low", "0", self.low_load)

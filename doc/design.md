@@ -18,7 +18,7 @@ The P sampler has BASE = VSSA and the N sampler BASE = VREF. The same cell serve
 
 ## Sampling network
 
-Each half (I, II) of a side holds two 2 pF cap_mim_m3_1 capacitors. The plates are named as follows.
+Each half (I, II) of a side holds two 2 pF capacitors, C1 and C2, each made of four 0.5 pF cap_mim_m3_1 units so that the layout can give them common centroids. The plates are named as follows.
 
 | plate | capacitor | MIM plate | role |
 |---|---|---|---|
@@ -32,12 +32,12 @@ The P side samples VRST on C1 and VSIG on C2; the N side samples VSIG on C1 and 
 | node | after | P side | N side |
 |---|---|---|---|
 | T2 | Φ2 | VDDA − VSIG | VDDA − VRST |
-| S1 = T2 | Φ3 | (VDDA + DeltaV)/2 | (VDDA + VREF − DeltaV)/2 |
-| S1 = T2 | share | DeltaV/2 | VREF − DeltaV/2 |
+| S1 = T2 | Φ3 | (VDDA + DeltaV)/2 | (VDDA − DeltaV)/2 |
+| S1 = T2 | share | DeltaV/2 | (VREF − DeltaV)/2 |
 | S1 = S2, 0 dB | stack | DeltaV/2 | VREF − DeltaV/2 |
 | output | stack | g·DeltaV | VREF − g·DeltaV |
 
-B1 of the N side moves to VREF at Φ2, before the tops are joined, so its Φ3 level is VREF/2 above the P side's. Both settle at the same share level.
+B1 of both sides is held at VSSA from the join (Φ3) through the range check and moves to BASE with the stack in half cycle 11. The N side's share state therefore lies VREF/2 below its final level, and at −6 dB, where the share state is the final one, B1 of the N side still moves to VREF in half cycle 11 before the first bit. Every switching step is ordered so that the plates on the far side of a moving plate's capacitors are held: S2 is held at VDDA by top2 while the tops join, B1 is held while S2 falls to BASE in the share step, and S2 is held by base2 while B1 of the N side rises to VREF. In the equalize half the base plates stay at BASE while mid and base2 take the input plates to BASE, and B1 of the N side is grounded only when the next frame starts.
 
 ## Control signals
 
@@ -45,36 +45,66 @@ Every control is high while its switch is closed. Half cycle h counts from 0 (CL
 
 | signal | switch | half cycles |
 |---|---|---|
-| gpr | C1 B1 of P and C2 T2 of N to VSSA | 31, 0 to 2 |
-| gps | C2 T2 of P and C1 B1 of N to VSSA | 31, 0 to 6 |
+| gpr | C2 T2 of N to VSSA | 31, 0 to 2 |
+| gps | C2 T2 of P to VSSA | 31, 0 to 6 |
+| g1p | C1 B1 of P to VSSA | 31, 0 to 2, 8 to 10 |
+| g1n | C1 B1 of N to VSSA | 0 to 6, 8 to 10 |
 | top2 | S2 to VDDA | 7 to 8 |
 | join | S1 to T2 in each half | 8 to 10; 8 to 30 at −6 dB or over range |
-| base1i | B1 of half I to BASE | 7 to 30; 7 to 10 at +6 dB in range |
-| base1ii | B1 of half II to BASE | 7 to 30 |
-| base2 | S2 to BASE | 9 to 10; 9 to 30 at −6 dB or over range |
+| base1i | B1 of half I to BASE | 11 to 31; 31 alone at +6 dB in range |
+| base1ii | B1 of half II to BASE | 11 to 31 |
+| base2 | S2 to BASE | 9 to 10 and 31; 9 to 31 at −6 dB or over range |
 | mid | S2 to S1 in each half (stack, equalize) | 11 to 30 at 0 and +6 dB in range; 31 in every frame |
 | six | B1 of half I to T2 of half II | 11 to 30 at +6 dB in range |
 | phir | RST booster tracks (four plates: S1 of P, S2 of N) | 0 to 2 |
 | phis | SIG booster tracks (four plates: S2 of P, S1 of N) | 4 to 6 |
-| b[9:0] | DAC bits, P as is, N inverted | the reset code R in 31 to 8; range threshold in 9 to 10; 512, or TCODE in test mode, from 11; SAR updates from 13 |
+| b[9:0] | DAC bits, P as is, N inverted | the reset code of the frame's gain in 31 to 8; range threshold in 9 to 10; 512, or TCODE in test mode, from 11; SAR updates from 13 |
 | dacrst | DAC top plates to VCM | 0 to 7 |
 | mca | first gain-match capacitor onto the DAC top plate | the whole frame at 0 and +6 dB |
 | mcb | second gain-match capacitor onto the DAC top plate | the whole frame at +6 dB |
 | mcstep | far plate of the gain-match capacitors from VCM to BASE | 9 to 30 at 0 and +6 dB |
 | cmpclk | comparator evaluates while high | 10 at 0 and +6 dB; 12, 14, ... 30 in range |
 
-Several switches change on the same edge, and some pairs must never be closed together: top2 and base2 (VDDA to BASE), gps or gpr and base1 on the N side (VSSA to VREF), base2 or join and mid (the share charge), base1i and six. The sampler's drivers therefore turn switches off fast and on slowly, so that each change breaks before it makes. The boosters turn on and off a gate delay after the plate switches: the boundary drives phir and phis through a kit delay cell. At the end of each window the grounded plates therefore open first and the input switches a gate delay later.
+Several switches change on the same edge, and some pairs must never be closed together: top2 and base2 (VDDA to BASE), g1n and base1 on the N side (VSSA to VREF), base2 or join and mid (the share charge), base1i and six. The sampler's drivers therefore turn switches off fast and on slowly, so that each change breaks before it makes. The boosters turn on and off a gate delay after the plate switches: the boundary drives phir and phis through a kit delay cell. At the end of each window the grounded plates therefore open first and the input switches a gate delay later. Each output that is a gate of two registers (g1p, g1n, base1i, base1ii, base2, mid, phir, phis, join) joins a rising-edge and a falling-edge register, so only one of its inputs moves at a clock edge.
 
-GAIN, TEST and TCODE are sampled at the rising edge that starts a frame and held for the frame. The first rising edge of CLK that sees RST_N high starts frame 0. While RST_N is low every output stays in its half cycle 31 state, with the DAC at R and dacrst high.
+GAIN, TEST and TCODE are sampled at the rising edge that starts a frame and held for the frame. The first rising edge of CLK that sees RST_N high starts frame 0. While RST_N is low every output stays in its half cycle 31 state, with the DAC at the 0 dB reset code and dacrst high.
 
 ## Range check
 
-In the share state VPP − VNN = DeltaV − VREF, so the DAC code D compares against DeltaV = D·VREF/512 there. At 0 and +6 dB the DAC is set to a threshold code in half cycle 9 and the comparator decides once in half cycle 10. A 1 means that the pixel is above the selected range: the frame then stays in the share state, D is forced to 1023 and, in test mode, ten 1 decisions are reported. At −6 dB the share state is the final state and there is no check. Each threshold lies above full scale by more than three times the comparator offset sigma, which refers undivided to DeltaV in the share state, and low enough that the stacked nodes stay above −0.1 V.
+In the share state VPP − VNN = DeltaV − VREF/2, because B1 of the N side still sits at VSSA, so at 0 and +6 dB the DAC is set to a threshold code in half cycle 9 and the comparator decides once in half cycle 10. A 1 means that the pixel is above the selected range: the frame then stays in the share state, D is forced to 1023 and, in test mode, ten 1 decisions are reported. At −6 dB there is no check. The thresholds sit at DeltaV of about 0.565 V at 0 dB and 0.29 V at +6 dB, more than three comparator offset sigmas above full scale, since the offset refers undivided to DeltaV in the share state. kc_sar sets each threshold at a fixed distance from the reset code of its gain (333 codes above it at 0 dB, 60 at +6 dB), so the thresholds move with the reset codes.
 
 ## Gain match
 
 The stacking losses grow with the gain, because the stack's output capacitance falls from 4 pF at −6 dB to 1 pF at 0 dB and 0.5 pF at +6 dB while the loads on its nodes stay. The first charge estimate (model/kcmodel/estimate.py) gives a 0 dB gain about 2 % below the −6 dB one and a +6 dB gain about 6.5 % below the 0 dB one. Two match capacitors on each DAC top plate lower the DAC step by the same ratios: the first at 0 and +6 dB, the second at +6 dB only. During the DAC reset their far plate sits at VCM. In half cycle 9 it steps to BASE (VSSA on P, VREF on N). A capacitor that steps by VCM leaves the DAC's pivot where the reset code puts it.
 
-## DAC pivot
+## Dark level
 
-The sampled pair has its pivot at DeltaV = 0, where every P node sits at VSSA and every N node at VREF whatever the losses. The comparator's input capacitance and the wiring on each DAC top plate shrink the DAC step about the code that the top plate was reset at. With a reset at 512, code 0 would lie some 30 codes above DeltaV = 0 and dark pixels would clip. The DAC is therefore reset with its bottom plates at a fixed code R = 512·(Cd + Cp)/Cd, where Cd is the switched array and Cp the fixed load on the top plate. Code 0 then lies at DeltaV = 0 at every gain. R is the same in normal and test mode, and TCODE is loaded only after the reset has opened, so the test threshold still lies where the normal-mode transition into TCODE does. 
+At DeltaV = 0 every P node of the stack sits at VSSA, but the N side's plates step to VREF onto floating nodes that also carry their parasitic capacitance Cp, so the stacked difference misses −VREF by about VREF·Cp/(2C + Cp), and the stack multiplies that by the gain. The dark code is therefore a pedestal that grows with the gain and with every femtofarad on the floating nodes, and one reset code cannot put it at the same place at every gain. kc_sar holds one DAC reset code per gain, set from simulation of the extracted network, so that a dark pixel reads between 12 and 32 at every gain and corner. Twelve codes are three column-offset sigmas (the offset row's sigma of 1.9 mV is 3.9 codes at 0 dB, and the comparator's offset is the same number of codes at every gain). The reset code is the same in normal and test mode, and TCODE is loaded only after the reset has opened, so the test threshold still lies where the normal-mode transition into TCODE does.
+
+| gain | reset code |
+|---|---|
+| −6 dB | 524 |
+| 0 dB | 512 |
+| +6 dB | 478 |
+
+## DAC units
+
+The kit's reference model card gives the MIM capacitor a matching coefficient of 2.8 %/sqrt(area in um²), so the 4 x 4 um units of the first DAC had 0.7 % sigma and the 31 MSB-array units, which weigh 32 LSB each, put |DNL| at 1 LSB or more somewhere in about 40 % of columns. The MSB array now uses 11 x 11 um units (124 um², 0.25 % sigma). The LSB array keeps 4 x 4 um units, whose errors the bridge divides by about 7. model/kcmodel/mismatch.py draws every capacitor of both sides from that coefficient and converts a ramp with 32 hits a code through a SAR search. Over 400 fixed-seed columns it gave the following (seed 1).
+
+| MSB unit | sigma a unit | median worst abs(DNL) | columns with abs(DNL) < 1 LSB |
+|---|---|---|---|
+| 4 x 4 um | 0.70 % | 0.81 LSB | 63 % |
+| 10 x 10 um | 0.28 % | 0.38 LSB | 98.5 % |
+| 11 x 11 um | 0.25 % | 0.28 LSB | 100 % |
+
+The 10 and 4 um figures were taken before the bridge formula was corrected (it had left a systematic 0.15 LSB at every carry), so they are slightly pessimistic. The continuous models that the simulations use carry a smaller MIM mismatch (0.47 %/sqrt(area in um²)), so the fixed-seed converter runs do not show this spread; the model's figure is the one to use.
+
+The larger units make each side's DAC 7.7 pF against 1.1 pF before. The bit switches grew with them (4 um for bit 9 down to the minimum for bit 5), so bit 9 still settles within a few ns of its half cycle. The gain-match capacitors and the bridge scale with the array, and the comparator's load becomes a small part of the top plate, so the DAC's own pivot shift nearly vanishes. The drawn block is 245 x 99 um (24,300 um²) a side. Its energy is given in the README from the power bench.
+
+## Bridge
+
+The bridge must let 32 LSB units weigh one MSB unit on the top plate, which with a load Clow on the LSB top plate needs Cb = Cm (32 Cl + Clow)/(32 Cl − Cm). model/kcmodel/extracted.py reads the extracted kc_dac netlist, sums every device and wiring capacitor between each pair of nets, and sizes the bridge from the extracted units (MSB 260.9 fF, LSB 36.6 fF, each with the metal4-to-metal3 wiring that extraction adds inside the unit) and the extracted 17.7 fF on LOW. It asks for a square of 12.62 um. The MIM generator's top-plate contact breaks Magic's via3 width rule for squares between 12.6 and 12.7 um, so the bridge is drawn 12.55 x 12.69 um, the same area. The block row dac_carry then reads 0.83 to 1.22 LSB at the carry from code 31 to 32 over the three corners, where the first sizing (before extraction) read 1.09 to 1.48.
+
+## Device voltages
+
+Every node of the sampler, DAC and comparator must keep each terminal pair of a 1.8 V device within 1.98 V and every junction within 0.3 V of forward bias, outside the 3 ns after a clock edge. benches/stress.py takes every MOS device of the three cells from their files, follows the instance hierarchy to simulator node names (the flattened names when a block is simulated from its extracted layout), and reports the largest terminal-pair voltage and the largest forward bias over four frames: DeltaV 0.05 V at VRST 1.5 V at 0, +6 and −6 dB, and an over-range frame at +6 dB. The switch ordering described under Sampling network brought C2's input plates from 2.35 V to within 0.1 V of VDDA. The remaining excursion is at the sampling instant: the booster's switches open a gate delay after the grounding switch, and the charge they return drops the now floating capacitor by about 0.3 V against its plate parasitics, which puts T2 of the N side and B1 of the P side about 0.33 V below VSSA for a half cycle. doc/notes/sampler-share-float.md keeps the attempts and the figures.

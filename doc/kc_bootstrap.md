@@ -27,7 +27,7 @@ Each figure comes from the schematic, run with `signoff sim signoff/keelcolumn.t
 | ron_ohm (VIN 1.6 V) | 156 | 180 | 168 | 300 at ss_cold |
 | injection_mv (largest step at switch-off) | 4.05 | 3.01 | 6.29 | |
 | injection_spread_mv (over VIN 0.2, 0.9, 1.6 V) | 0.60 | 0.76 | 0.66 | |
-| droop_mv (1 us, 1.4 V across the switch) | 0.001 | 0.001 | 0.003 | 0.1 at ff_hot |
+| droop_mv (0.9 to 1 us, 1.4 V across the switch) | 0.001 | 0.001 | 0.003 | 0.1 at ff_hot |
 | stress_steady_v | 1.80 | 1.64 | 1.98 | VDDA + 0.1 |
 | stress_v (peak, edges included) | 2.64 | 2.63 | 2.63 | |
 | overstress_ns (16 edges, worst pair) | 2.56 | 5.52 | 1.13 | |
@@ -39,6 +39,29 @@ The settling error includes the switch-off step at 1.6 V, which is the injection
 
 Away from the PHI edges no device sees more than VDDA + 0.1 V. For a few hundred picoseconds after an edge, xpass, xpasshold, xfollow and xguard see up to 2.6 V. On the rising edge the gate of xpass is pulled low while the top plate rises. On the falling edge the gate of xpass is still lifted when the switch gate and the lower plate reach VSSA. stress_steady_v excludes the 3 ns after each PHI step, and overstress_ns records the time spent above the limit. The oxide lifetime under these pulses has not been assessed.
 
+## Layout
+
+layout/kc_bootstrap.tcl draws the block with Magic's device generators (make layout writes build/layout/kc_bootstrap.gds). It is 42.12 x 22.6 um (952 um²). The booster capacitor takes the left 24 um and sets the height. The four switches sit side by side at a 1.8 um pitch along the bottom edge, each with a grounded tap on its output side, so that every output sees the same neighbours (1.055 fF to VIN on three outputs and 1.043 fF on the fourth, 0.097 fF to the gate on each). The pfets whose body is the booster's top plate share one n-well on that net, and the block's own configuration (signoff/kc_bootstrap.toml) checks DRC, LVS and extraction and holds the on-resistance row bootstrap_ron at 300 ohm.
+
+The figures below come from `signoff sim signoff/kc_bootstrap.toml bootstrap --corner tt,ss_cold,ff_hot` on the extracted netlist (capacitance only), run while the block was drawn and before the droop window was shortened to end before the VIN step at 3000 ns.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vgs_min_v, vgs_max_v | 1.664, 1.704 | 1.509, 1.545 | 1.806, 1.858 |
+| settle_error_mv | 7.46 | 9.54 | 7.44 |
+| ron_ohm | 159.7 | 186.2 | 169.9 |
+| injection_mv, injection_spread_mv | 3.56, 0.56 | 2.50, 0.93 | 5.40, 0.14 |
+| stress_steady_v, stress_v | 1.806, 2.56 | 1.693, 2.56 | 1.982, 2.54 |
+| energy_pj | 0.51 | 0.41 | 0.74 |
+
+The 9.8 fF of wiring on the switch gate lowers VGS by about 30 mV, and the wiring of phib, the gate and pass raises the energy by about 60 %. Each open switch couples its output to VIN by about 1 fF, about 0.5 per mille of a 2 pF plate, which the schematic did not show. At ss_cold, stress_steady_v (across the gate and pass) is 27 mV under its VDDA + 0.1 V limit.
+
+Magic's sky130A rules count the metal4 over metal3 of a MIM capacitor's area as wiring capacitance in parallel with the device (44 fF across xcb). The capm layer screens those metals from each other in silicon, so this is most likely counted twice. The netlist is signed off as extracted.
+
+## Corner crossings
+
+`signoff sim crossings/keelcolumn-crossings.toml bootstrap --corner ss_hot_low,ff_cold_low` ran the bench outside CI on the extracted block: ron_ohm 249.6 at ss, 85 C, 1.62 V with low R and C and 109.0 at ff, −20 C, 1.62 V with high R and C, vgs_min_v 1.479 and 1.507, droop_mv 0.002 and 0.001, energy_pj 0.41 and 0.42. Both meet the 300 ohm row.
+
 ## Open points
 
-The bench holds its plates against VSSA, so the whole switch-off step lands on the sampled voltage. In the converter the grounded plates open a gate delay earlier, which was not simulated here. The MIM model has no plate parasitics, and the n-well of the top plate adds capacitance that only extraction will show. The corner crossings (ss hot, ff cold, low supply at ff) were not run.
+The bench holds its plates against VSSA, so the whole switch-off step lands on the sampled voltage. In the converter the grounded plates open a gate delay earlier, which was not simulated here. Mismatch of the booster was not simulated.
