@@ -46,10 +46,13 @@ test: python
 check: all test
 	scripts/signoff-all $(CONFIGS)
 
-# the datasheet's transfer plot, from the convert runs of the last signoff run
-plots: python
+# the datasheet's transfer plot, from the convert runs of the last signoff run, and the layout pictures
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+plots: python layout
 	python -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
 	python scripts/plot_transfer.py $(foreach corner,tt ss_cold ff_hot,build/signoff/keelcolumn/spec/convert/$(corner)) doc/figures/transfer.png
+	$(foreach cell,$(basename $(notdir $(LAYOUTS))),$(PYTHON_EXE) scripts/plot_layout.py build/layout/$(cell).gds doc/figures/$(cell)_layout.png &&) true
 
 clean:
 	rm -rf build

@@ -51,14 +51,14 @@ Xload out 0 0 vddd vddd out_buffered sky130_fd_sc_hd__buf_1
 .control
 save v(clk) v(out) v(vpp) v(vnn) v(vdacp) v(vdacn) v(vpp_source) v(vnn_source) v(vdacp_source) v(vdacn_source) i(vdda) i(vpp_step)
 
-* coarse ramp, 1 mV a cycle
+* coarse ramp, 2 mV a cycle
 alterparam lead=-32m
 alterparam start=-32m
 alterparam stop=32m
 alterparam finish=32m
-alterparam cycles=64
+alterparam cycles=32
 reset
-tran 50p 4.3u
+tran 50p 2.3u
 let half = vdd/2
 meas tran t_edge0 when v(clk)=$&half rise=1
 meas tran t_flip when v(out)=$&half rise=1 td=120n
@@ -69,7 +69,7 @@ let source = v(vpp_source) - v(vnn_source) - v(vdacp_source) + v(vdacn_source)
 meas tran source_hit find source at=$&t_hit
 meas tran source_miss find source at=$&t_miss
 let t_early = t_edge0 + 2*period - 1n
-let t_late = t_early + 60*period
+let t_late = t_early + 28*period
 meas tran node_early find node at=$&t_early
 meas tran node_late find node at=$&t_late
 meas tran source_early find source at=$&t_early
@@ -77,24 +77,24 @@ meas tran source_late find source at=$&t_late
 let divider = (node_late - node_early)/(source_late - source_early)
 set divider = $&divider
 let t_energy0 = t_edge0 + 2*period - 15n
-let t_energy1 = t_energy0 + 64*period
+let t_energy1 = t_energy0 + 28*period
 meas tran charge integ i(vdda) from=$&t_energy0 to=$&t_energy1
-let energy_pj = -charge*vdd/64*1e12
+let energy_pj = -charge*vdd/28*1e12
 set energy_pj = $&energy_pj
 let fine_lead = (source_hit + source_miss)/2 - 2.4m
 let fine_stop = fine_lead + 4.8m
 set fine_lead = $&fine_lead
 set fine_stop = $&fine_stop
 
-* fine ramp, 0.05 mV a cycle
+* fine ramp, 0.1 mV a cycle
 * the offset is the node input halfway between the last 0 and the first 1.
 alterparam lead=$fine_lead
 alterparam start=$fine_lead
 alterparam stop=$fine_stop
 alterparam finish=$fine_stop
-alterparam cycles=96
+alterparam cycles=48
 reset
-tran 50p 6.4u
+tran 50p 3.3u
 let half = vdd/2
 meas tran t_edge0 when v(clk)=$&half rise=1
 meas tran t_flip when v(out)=$&half rise=1 td=120n

@@ -18,8 +18,10 @@ from frames import BenchDataError, frames, logic_level, read_table  # noqa: E402
 
 CODE = 341
 LSB = 0.5 / 1024
-FRAMES_A_ROUND = 6
+COARSE_FRAMES = 3
+FRAMES_A_ROUND = 4
 MOST_ROUNDS = 6
+RESOLUTION_LSB = 0.2
 VRST = 1.35
 TEST_HALF = 5
 
@@ -134,10 +136,12 @@ class Frames:
 def main():
     runner = Frames(Path(os.environ.get("SIGNOFF_DIR", ".")) / "frames")
     ideal = CODE * LSB
-    coarse = spread_levels(ideal - 40 * LSB, ideal + 40 * LSB, FRAMES_A_ROUND)
+    coarse = spread_levels(ideal - 40 * LSB, ideal + 40 * LSB, COARSE_FRAMES)
     estimate = interpolate(coarse, runner.round(coarse, 0), CODE)
-    normal = search(lambda levels: runner.round(levels, 0), estimate, 1.5 * LSB, lambda code: code >= CODE, 0.1 * LSB)
-    threshold = search(lambda levels: runner.round(levels, 1), normal, 0.75 * LSB, lambda count: count >= TEST_HALF, 0.05 * LSB)
+    normal = search(lambda levels: runner.round(levels, 0), estimate, 1.0 * LSB, lambda code: code >= CODE,
+                    RESOLUTION_LSB * LSB)
+    threshold = search(lambda levels: runner.round(levels, 1), normal, 0.5 * LSB, lambda count: count >= TEST_HALF,
+                       RESOLUTION_LSB * LSB)
     print(f"normal_mv = {normal * 1e3:.5f}")
     print(f"test_mv = {threshold * 1e3:.5f}")
     print(f"frames = {runner.count}")

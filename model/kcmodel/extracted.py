@@ -11,7 +11,8 @@ import re
 import sys
 from collections import defaultdict
 
-from .stack import FEMTO, MIM_DW_UM, bridge_for, mim_farads
+from .charge import GROUND, Network, Phase, run
+from .stack import FEMTO, GAINS, MIM_DW_UM, bridge_for, mim_farads, sampler_phases
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -89,7 +90,10 @@ def dac(text):
     bridge_device, bridge_wiring, bridges = between(table, "top", "low")
     if bridges != 1:
         raise ExtractionError(f"{bridges} bridge capacitors between TOP and LOW")
+    match_a, match_b = (sum(between(table, near, "far")[:2]) for near in ("na", "nb"))
     return {
+        "match_a": match_a,
+        "match_b": match_b,
         "msb_unit": sum(device + wiring for device, wiring, _ in msb) / 31,
         "lsb_unit": sum(device + wiring for device, wiring, _ in lsb) / 31,
         "bridge_device": bridge_device,
@@ -109,10 +113,82 @@ def bridge_side(found):
     return math.sqrt(device / FEMTO / 2.0) - MIM_DW_UM
 
 
+COMPARATOR_LOAD = 14e-15
+PLATES = {"s1i": "s1i", "b1i": "b1i", "s2i": "s2i", "out": "t2i", "s1ii": "s1ii", "b1ii": "b1ii", "s2ii": "s2ii",
+          "t2ii": "t2ii"}
+
+
+def sampler_network(text, load, mim_scale=1.0):
+    """The extracted kc_sampler as a capacitor network on the model's plate names.
+
+    Every net that is not a plate is driven, and returned with the network. load is the
+    comparator's input on the output plate; mim_scale takes a capacitor corner.
+    """
+    table = capacitances(text, "kc_sampler")
+    network, driven = Network(), set()
+    for pair, (wiring, devices) in table.items():
+        if len(pair) != 2:
+            continue
+        first, second = (PLATES.get(net, net) for net in sorted(pair))
+        for net in (first, second):
+            if net not in PLATES.values():
+                driven.add(net)
+        network.add(first, second, wiring + mim_scale * sum(devices))
+    missing = set(PLATES.values()) - {node for node in network.nodes}
+    if missing:
+        raise ExtractionError(f"the extracted sampler has no plate {sorted(missing)}")
+    network.add("t2i", GROUND, load)
+    return network, driven
+
+
+def stacked_pair(network, driven, gain, delta, vrst=1.35, vdda=1.8, vref=0.5):
+    """(VPP, VNN) after the stack, each side charged as its phases say."""
+    levels = {}
+    for side in ("p", "n"):
+        fixed = {net: 0.0 for net in driven} | {"vdda": vdda, "base": 0.0 if side == "p" else vref}
+        fixed = {net: level for net, level in fixed.items() if net in driven}
+        phases = [Phase(fixed | phase.driven, phase.joined)
+                  for phase in sampler_phases(side, gain, vrst, vrst - delta, vdda, vref)]
+        levels[side] = run(network, phases)[-1]["t2i"]
+    return levels["p"], levels["n"]
+
+
+def dac_steps(found, load):
+    """The DAC's step at each gain against an unloaded array, with the gain's match capacitors."""
+    array = 32 * found["msb_unit"]
+    fixed = array + found["top_load"] + load
+    return {"-6": array / fixed, "0": array / (fixed + found["match_a"]),
+            "+6": array / (fixed + found["match_a"] + found["match_b"])}
+
+
+def gain_errors(stack, steps):
+    """The gain rows' figures: code spans at -6 and +6 dB against half and twice 0 dB, in percent."""
+    codes = {gain: stack[gain] / steps[gain] for gain in stack}
+    return {gain: 100 * (codes[gain] / codes["0"] - 1) for gain in ("-6", "+6")}
+
+
+def stacked_gain(network, driven, gain, vrst=1.35, vdda=1.8, vref=0.5, delta=0.1):
+    """k in VPP - VNN = 2 g k DeltaV - VREF, from two levels."""
+    spans = []
+    for level in (0.0, delta):
+        positive, negative = stacked_pair(network, driven, gain, level, vrst, vdda, vref)
+        spans.append(positive - negative)
+    return (spans[1] - spans[0]) / (2 * GAINS[gain] * delta)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: python3 -m kcmodel.extracted EXTRACTED_KC_DAC_SPICE")
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: python3 -m kcmodel.extracted EXTRACTED_KC_DAC_SPICE EXTRACTED_KC_SAMPLER_SPICE")
     found = dac(open(sys.argv[1]).read())
     for name, value in found.items():
         print(f"{name}_ff = {value / FEMTO:.3f}")
     print(f"bridge_side_um = {bridge_side(found):.3f}")
+    network, driven = sampler_network(open(sys.argv[2]).read(), COMPARATOR_LOAD)
+    stack = {gain: stacked_gain(network, driven, gain) for gain in GAINS}
+    steps = dac_steps(found, COMPARATOR_LOAD)
+    for gain, name in (("-6", "minus6"), ("0", "0"), ("+6", "plus6")):
+        print(f"stack_gain_{name}db = {stack[gain]:.5f}")
+        print(f"dac_step_{name}db = {steps[gain]:.5f}")
+    errors = gain_errors(stack, steps)
+    print(f"minus6_error_pct = {errors['-6']:.3f}")
+    print(f"plus6_error_pct = {errors['+6']:.3f}")

@@ -45,7 +45,7 @@ The figures come from the schematic with the testbench's floating sources (0.5 p
 |---|---|---|---|
 | offset_mv, nominal | −0.004 | −0.006 | −0.007 |
 | offset sigma over 20 samples (mV) | 3.52 | | |
-| resolution_mv | 0.049 | 0.049 | 0.049 |
+| resolution_mv (earlier ramps, 0.05 mV a cycle) | 0.049 | 0.049 | 0.049 |
 | delay_ns, 0.1 mV either way | 4.23 | 7.98 | 2.82 |
 | energy_pj a decision (at the corner supply) | 0.43 | 0.35 | 0.53 |
 | cl_reset_ff (largest of the three levels) | 13.6 | 14.7 | 12.8 |
@@ -53,7 +53,7 @@ The figures come from the schematic with the testbench's floating sources (0.5 p
 | idle_current_na | 0.85 | 0.05 | 126 |
 | out_toggles in the fine ramp | 1 | 1 | 1 |
 
-With the clamps the capacitance after an evaluation equals the capacitance with the clock held low. From the kit's coefficient the four inputs alone give 3.90 mV of offset sigma. The idle current at ff_hot is the leakage of the clamped tails and the latch at 85 C.
+The testbench's ramps were later shortened to 2 mV a cycle over 32 cycles and 0.1 mV a cycle over 48 cycles, which halves its CPU time in the sign-off. A run of the shortened bench at the three corners (`signoff sim signoff/keelcolumn.toml comparator --corner tt,ss_cold,ff_hot --samples 0`) read a nominal offset of 0.040, −0.054 and 0.037 mV with a resolution of 0.098 mV, and the same cl_reset_ff as the table (13.6, 14.7 and 12.8 fF). With the clamps the capacitance after an evaluation equals the capacitance with the clock held low. From the kit's coefficient the four inputs alone give 3.90 mV of offset sigma. The idle current at ff_hot is the leakage of the clamped tails and the latch at 85 C.
 
 In the converter, the sum of the sampled pair lies some 6 to 9 mV below the sum of the DAC pair. A scratch ramp with that split moved the threshold by +3.1 mV with the pairs at 0.03 and 0.47 V and by −3.1 mV the other way round, and not at all at mid scale, which acts mostly as a gain error. The convert bench's fit error stayed below 0.9 LSB at every corner.
 
