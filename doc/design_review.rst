@@ -24,7 +24,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - misses gain_plus6
      - Metal3 on C1's base plate and C2's input plate. Match capacitors on the DAC top plates, sized by the charge estimate from the kit's metal3 coefficients: one at 0 and +6 dB for the 2 % that −6 dB loses less than 0 dB, one at +6 dB for the 6.5 % that +6 dB loses more.
      - gain bench at every corner; the model's predicted gain error against the bench
-     - gain bench met at every corner; the model is not built yet (pending)
+     - on the extracted network with match capacitors resized from it: gain_minus6 met (0.00 to 1.02 %), gain_plus6 3.81 % at ss_cold (pending); model/kcmodel/extracted.py gave the unmatched errors within 1 % of the bench at tt; the error model is not built yet (pending)
    * - R3
      - A 6 fF comparator load cannot coexist with the offset row: the input pairs need W·L of 3.9 um² or more, which loads VPP and VNN with 13 to 25 fF.
      - misses gain_plus6 or offset
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - blocks the function (reliability)
      - Share first, one range check against the selected full scale, stack only in range, code 1023 otherwise.
      - own row overrange (DeltaV = 1.0 V at +6 dB must give 1023); a device-voltage check at ff_hot; logic bench cases for the forced code
-     - overrange met at every corner; the device-voltage check and the logic bench are not built yet (pending)
+     - overrange met at every corner; the device-voltage check (stress bench) is built and its rows are pending (R10); the logic bench is not built yet (pending)
    * - R5
      - A strobe only when D changes misses repeated codes, dark frames and test counts of 0 or 10.
      - blocks the function
@@ -84,13 +84,13 @@ The plan was reviewed before design work by reading the specification and the pl
      - blocks the function (reliability)
      - B1 held at VSSA from the join to the range check and moved to BASE with the stack, a wide high-Vt top2 and a wider join, base plates kept at BASE through the equalize half. The range thresholds follow the new share state of the N side.
      - own rows device_stress_v (1.98 V) and junction_forward_v (0.3 V) from the stress bench, over in-range frames at VRST 1.5 V at each gain and an over-range frame, at every corner
-     - pending after five recorded attempts (doc/notes/sampler-share-float.md): 1.93 V and 0.33 V at ss_cold, 2.13 V and 0.35 V at tt, 2.30 V and 0.34 V at ff_hot on the schematic, all from the booster's turn-off at the end of the reset window
+     - pending after five recorded attempts (doc/notes/sampler-share-float.md): 2.10 V and 0.30 V at tt, 1.93 V and 0.31 V at ss_cold, 2.24 V and 0.26 V at ff_hot on the extracted network
    * - R11
      - The first frame after reset reads 2 to 3 codes below later frames of the same input near the top of the 0 dB range, and the cds bench measured that first frame.
      - misses cds_rejection margin; a false datasheet claim
      - The equalize half now drives the input plates to BASE through base2 and mid, so every frame, the first one included, starts from the same plate levels, and reset holds that state.
      - own row first_frame (1 code) from the cds bench, whose VRST sweep now follows two frames at DeltaV 0.45 V
-     - see the README's results table
+     - pending after three recorded attempts (doc/notes/converter-first-frame.md): 2, 1 and 3 codes at tt, ss_cold and ff_hot on the extracted network
    * - R12
      - The planned error model leaves out the tracking factor of the sampling windows and the comparator's kickback gain, which put the transistor codes 3 to 10 LSB from the model at full scale.
      - misses model_agreement
@@ -108,13 +108,13 @@ The plan was reviewed before design work by reading the specification and the pl
      - the planted bridge fault passes
      - kc_dac is drawn, and its bridge is sized by model/kcmodel/extracted.py from the extracted units and LOW load. An own binding row holds the model's DNL within 1 LSB.
      - kc_dac's configuration (row dac_carry, the step at the bridge's carry); the model's DNL row
-     - kc_dac drawn and signed off, bridge from extraction; the model's DNL row is not built yet (pending)
+     - kc_dac drawn and signed off, bridge from extraction (dac_carry 0.83 to 1.22 LSB); the model's DNL row is not built yet (pending)
    * - R15
      - The dark code grows with the gain (about 10 at 0 dB, 18 to 25 at +6 dB) and lies within one or two offset sigmas of code 0 at −6 dB.
      - misses dark_unclipped after extraction; dark clipping in many columns at −6 dB
      - kc_sar holds one DAC reset code per gain, set from simulation of the extracted network, and each range threshold keeps its distance from the reset code of its gain.
-     - own rows dark_unclipped, dark_0db and dark_minus6 (12 to 32 at every corner) and dark_minus6_columns (no sample at code 0 in the 20-sample offset run)
-     - see the README's results table
+     - own rows dark_unclipped, dark_0db and dark_minus6 (14 to 32 at every corner, three sigmas of the offset row) and dark_minus6_columns (no sample at code 0 in the 20-sample offset run)
+     - dark_0db (20 to 22), dark_minus6 (18 to 24) and dark_minus6_columns (14 to 26) met on the extracted network; dark_unclipped (13, 26, 36) pending after three recorded attempts
    * - R16
      - A behavioural comparator that compares the DAC code with the code of the selected gain decides the range check wrongly, and a reset test that counts unknowns only after frame 0 passes a missing reset of D.
      - logic_bench fails on correct logic or misses range-path bugs

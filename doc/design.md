@@ -99,7 +99,7 @@ The kit's reference model card gives the MIM capacitor a matching coefficient of
 
 The 10 and 4 um figures were taken before the bridge formula was corrected (it had left a systematic 0.15 LSB at every carry), so they are slightly pessimistic. The continuous models that the simulations use carry a smaller MIM mismatch (0.47 %/sqrt(area in um²)), so the fixed-seed converter runs do not show this spread; the model's figure is the one to use.
 
-The larger units make each side's DAC 7.7 pF against 1.1 pF before. The bit switches grew with them (4 um for bit 9 down to the minimum for bit 5), so bit 9 still settles within a few ns of its half cycle. The gain-match capacitors and the bridge scale with the array, and the comparator's load becomes a small part of the top plate, so the DAC's own pivot shift nearly vanishes. The drawn block is 245 x 99 um (24,300 um²) a side. Its energy is given in the README from the power bench.
+The larger units make each side's DAC 7.7 pF against 1.1 pF before. The bit switches grew with them (4 um for bit 9 down to the minimum for bit 5), so bit 9 still settles within a few ns of its half cycle. The gain-match capacitors and the bridge scale with the array, and the comparator's load becomes a small part of the top plate, so the DAC's own pivot shift nearly vanishes. The drawn block is 245 x 99 um (24,334 um²) a side. In the power bench of the CI run of commit 8935cef, VREF delivered 3.03 pJ a frame (mostly the two DACs' switching, with the N side's stacking charge) and VDDA 4.48 pJ, for 7.51 uW at 1 MS/s against 3.64 uW before the larger units, the wider sampler switches and the equalize to BASE, well within the 30 uW row. The split between those three was not measured.
 
 ## Bridge
 

@@ -27,7 +27,7 @@ While RST is high the bits hold the reset code of the frame's gain and both top 
 | MSB units | 11 x 11 um, 249 fF | 0.25 % sigma a unit from the kit's 2.8 %/sqrt(um²), so that every one of 400 fixed-seed columns keeps abs(DNL) below 1 LSB (doc/design.md, section "DAC units") |
 | LSB units | 4 x 4 um, 34 fF | the bridge divides their errors by about 7 |
 | bridge | 12.55 x 12.69 um, 326 fF | sized from the extracted units and LOW load (doc/design.md, section "Bridge") |
-| match capacitors | 8.9 and 16.64 um | 0 dB against −6 dB and +6 dB against 0 dB stacking losses, from model/kcmodel/estimate.py |
+| match capacitors | 12.72 and 25 um, 331 fF and 1.27 pF | 0 dB against −6 dB and +6 dB against 0 dB stacking losses, from the gain bench on the extracted network (doc/notes/converter-extracted-gain.md) |
 | bit 9 switches | 4/0.15 um | 4 pF settle within a few ns of the 31 ns low half |
 | bits 8 to 5 | 2, 1, 0.5, 0.42 um | half the width for half the charge |
 | LSB bits | 0.42 um | the bridge divides their load |
@@ -41,7 +41,7 @@ The extracted netlist puts 39.0 fF on TOP (34.6 fF of it to VSSA) and 17.7 fF on
 
 ## Results
 
-signoff/kc_dac.toml checks DRC, LVS and extraction and holds the row dac_carry: the step from code 31 to 32, where the LSB array hands over to the MSB array through the bridge, must lie between 0.5 and 1.5 average steps. benches/kc_dac.sp resets the top plate at code 512 with VREF and VCM through 100 ohm and 10 pF, steps through codes of 62.5 ns, and loads TOP with 15 fF. The figures below come from one `signoff run signoff/kc_dac.toml` on the extracted block with the bridge drawn at its extracted size (commit 0acd9de).
+signoff/kc_dac.toml checks DRC, LVS and extraction and holds the row dac_carry: the step from code 31 to 32, where the LSB array hands over to the MSB array through the bridge, must lie between 0.5 and 1.5 average steps. benches/kc_dac.sp resets the top plate at code 512 with VREF and VCM through 100 ohm and 10 pF, steps through codes of 62.5 ns, and loads TOP with 15 fF. The figures below come from `signoff run signoff/kc_dac.toml` on the extracted block with the bridge drawn at its extracted size; the CI run of commit 8935cef gave the same carry_lsb.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|

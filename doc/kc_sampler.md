@@ -35,7 +35,7 @@ The extracted netlist puts about 29 fF on each S1 to VSSA and VDDA, 51 fF on B1,
 
 signoff/kc_sampler.toml checks DRC, LVS and extraction, holds the planted layout fault (one unit of C1 in half I drawn 10 % short, which LVS reports as a 2.5 % smaller C1), and the row sampler_k0: the P side's stacked output against DeltaV at 0 dB, taken as a slope between DeltaV 0.1 and 0.25 V at VRST 1.35 V, must lie between 0.9 and 1.0. benches/kc_sampler.sp stands in for the boosters with transmission gates of about 200 ohm and loads the output with 15 fF. The slope is taken because the charge that the input plates' parasitics hold at VRST adds a term in VRST to a single-level ratio (1.07 on the extracted block).
 
-The figures below come from `signoff run signoff/kc_sampler.toml --only spec` on the extracted block (commit 0acd9de).
+The figures below come from `signoff run signoff/kc_sampler.toml --only spec` on the extracted block; the CI run of commit 8935cef gave the same k0.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|

@@ -12,4 +12,4 @@ Five attempts were run with the stress bench (benches/stress.py, schematic, 0.2 
 
 Each edge at which a plate moves must find the plates on the other side of its capacitors held, so the order of the switches within an edge was chosen plate by plate. Attempt 3 moved B1 of the N side to the stack step, where S2 is already held by base2. The share state of the N side is then (VREF − DeltaV)/2 instead of VREF − DeltaV/2, so the range thresholds moved up by 256 codes. Attempt 5 keeps the base plates at BASE through the equalize half, where mid joins the input plates, and grounds B1 of the N side only at the start of the next frame, when its input plates float. Attempt 4 was dropped.
 
-What remains in attempt 5 is the sampling instant itself. The grounding switch of a sampled capacitor opens first, so the sample is taken on the bottom plate, and the booster's switches open a gate delay later. Their gate falls by VIN plus about 0.94 VDDA, and the charge they return lands on a capacitor that now floats on both plates, so the whole capacitor drops by about 0.3 V against its plate parasitics (T2 of the N side and B1 of the P side after the reset window). The sampled charge is not changed, but those plates sit up to 0.35 V below VSSA for a half cycle or more, which forward-biases their nmos junctions and puts VDDA plus 0.33 V across the join pmos from its n-well. At ff_hot, where VDDA is 1.98 V, any excursion of such a node below VSSA exceeds the limit. The rows device_stress_v and junction_forward_v stay pending with these figures. The fixes left are a plate re-grounded within 3 ns after the booster opens (a delayed switch that the logic's clock edges cannot give) or top-plate sampling with the booster opening first; neither was tried in this issue.
+What remains in attempt 5 is the sampling instant itself. The grounding switch of a sampled capacitor opens first, so the sample is taken on the bottom plate, and the booster's switches open a gate delay later. Their gate falls by VIN plus about 0.94 VDDA, and the charge they return lands on a capacitor that now floats on both plates, so the whole capacitor drops by about 0.3 V against its plate parasitics (T2 of the N side and B1 of the P side after the reset window). The sampled charge is not changed, but those plates sit up to 0.35 V below VSSA for a half cycle or more, which forward-biases their nmos junctions and puts VDDA plus 0.33 V across the join pmos from its n-well. At ff_hot, where VDDA is 1.98 V, any excursion of such a node below VSSA exceeds the limit. The rows device_stress_v and junction_forward_v stay pending with these figures. On the extracted network the CI run of commit 8935cef read 2.10, 1.93 and 2.24 V and 0.30, 0.31 and 0.26 V (tt, ss_cold, ff_hot), and every worst case sat 3.5 ns after a clock edge, just past the 3 ns that the limit excludes: a comparator latch node lifted above VDDA as the decision regenerates (tt), the mid switch's driver at the stack edge (ss_cold), and the N side's join pmos in the over-range frame at the stack edge (ff_hot). The switch edges follow the clock by one to two nanoseconds of logic and drivers, so their transients reach past the excluded window. The fixes left are a plate re-grounded within 3 ns after the booster opens (a delayed switch that the logic's clock edges cannot give) or top-plate sampling with the booster opening first; neither has been tried.
