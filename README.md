@@ -70,9 +70,9 @@ model/kcmodel/extracted.py reads the extracted DAC and sampler netlists and runs
 ## Records outside CI
 
 - Comparator offset, 20 fixed-seed samples at the other corners, `signoff sim signoff/keelcolumn.toml comparator --corner ss_cold,ff_hot --samples 20 -j 2` (before the comparator bench's ramps were shortened): sigma 3.51 mV at ss_cold and 3.55 mV at ff_hot (row limit 5.9 mV at tt).
-- Column offset at ss_cold and ff_hot (the offset bench with 20 samples) was not run: it costs about 80 converter frames, which did not fit this session's time.
+- Column offset at the other corners, `signoff sim signoff/keelcolumn.toml offset --corner ss_cold,ff_hot --samples 20 -j 7` on commit 6144c6f (extracted sampler, bootstrap and DAC): sigma 2.04 mV at ss_cold and 2.09 mV at ff_hot (row limit 4 mV at tt, where the CI run read 2.13 mV). The −6 dB dark code of the same samples ranged from 15 to 33 at ss_cold and from 12 to 25 at ff_hot, with no sample at code 0.
 - DAC capacitor arrays over mismatch, `python3 -m kcmodel.mismatch 4 10 11` from model/ (400 fixed-seed columns, the kit model card's 2.8 %/sqrt(um²)): 63 %, 98.5 % and, with the corrected bridge, 100 % of columns keep abs(DNL) below 1 LSB with 4, 10 and 11 um MSB units.
-- Corner crossings, from crossings/keelcolumn-crossings.toml (outside signoff/, not run by CI): the bootstrap bench on the extracted block at ss, 85 C, 1.62 V with low R and C and at ff, −20 C, 1.62 V with high R and C gave ron_ohm 249.6 and 109.0 (row limit 300) and vgs_min_v 1.479 and 1.507. The comparator and offset benches were not run at the crossings.
+- Corner crossings, from crossings/keelcolumn-crossings.toml (outside signoff/, not run by CI): the bootstrap bench on the extracted block at ss, 85 C, 1.62 V with low R and C and at ff, −20 C, 1.62 V with high R and C gave ron_ohm 249.6 and 109.0 (row limit 300) and vgs_min_v 1.479 and 1.507. The comparator bench (schematic) at the same crossings decided in 6.51 and 5.93 ns with cl_reset_ff 14.0 and 14.6 fF. The offset bench on the extracted sampler, bootstrap and DAC converted DeltaV 0.25 V at 0 dB to codes 505 and 507 (503 to 510 at the three corners in the CI run) and read the −6 dB dark code at 23 and 22, with the booster's gate 1.51 and 1.53 V above VIN. Each block works at both crossings and meets the rows that its bench gives there.
 
 ## Getting started
 

@@ -73,4 +73,4 @@ The kickback that each pair's channel charge puts on its sources cancels when bo
 
 ## Not covered
 
-The cell is a schematic with no wire loads. Noise is the estimate above and not a transient result, and was not repeated with the tail clamps. Mismatch was run at tt only. The range-check extremes, the kickback sweeps and the input levels between 0 and 0.5 V other than the capacitance steps were run in scratch decks, not in the testbench. The supply crossings that the specification allows beyond the three corners were not run.
+The cell is a schematic with no wire loads. Noise is the estimate above and not a transient result, and was not repeated with the tail clamps. Mismatch was run at tt only. The range-check extremes, the kickback sweeps and the input levels between 0 and 0.5 V other than the capacitance steps were run in scratch decks, not in the testbench. The shortened bench was run outside CI at the corner crossings (`signoff sim crossings/keelcolumn-crossings.toml comparator --corner ss_hot_low,ff_cold_low`): at ss, 85 C, 1.62 V with low R and C the delay was 6.51 ns, cl_reset_ff 14.0 fF and the energy 0.37 pJ a decision; at ff, −20 C, 1.62 V with high R and C 5.93 ns, 14.6 fF and 0.33 pJ, with one output toggle in the fine ramp at both.
