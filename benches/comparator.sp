@@ -4,7 +4,7 @@ kc_comparator block testbench
 .param lead=0 start=0 stop=0 finish=0 cycles=1 level=0.25 step=0
 .param ramp_begin=130n ramp_end={ramp_begin+cycles*period}
 .param stack=0.5p plate=0.65p
-.csparam period={period} vdd={vdd} stack={stack}
+.csparam period={period} vdd={vdd} stack={stack} ramp_begin={ramp_begin}
 
 * supplies
 Vdda vdda 0 {vdd}
@@ -66,8 +66,10 @@ let t_hit = t_edge0 + floor((t_flip - t_edge0)/period)*period
 let t_miss = t_hit - period
 let node = v(vpp) - v(vnn) - v(vdacp) + v(vdacn)
 let source = v(vpp_source) - v(vnn_source) - v(vdacp_source) + v(vdacn_source)
-meas tran source_hit find source at=$&t_hit
-meas tran source_miss find source at=$&t_miss
+meas tran node_hit find node at=$&t_hit
+meas tran node_miss find node at=$&t_miss
+let centre = (node_hit + node_miss)/2
+set centre = $&centre
 let t_early = t_edge0 + 2*period - 1n
 let t_late = t_early + 28*period
 meas tran node_early find node at=$&t_early
@@ -81,29 +83,47 @@ let t_energy1 = t_energy0 + 28*period
 meas tran charge integ i(vdda) from=$&t_energy0 to=$&t_energy1
 let energy_pj = -charge*vdd/28*1e12
 set energy_pj = $&energy_pj
-let fine_lead = (source_hit + source_miss)/2 - 2.4m
-let fine_stop = fine_lead + 4.8m
-set fine_lead = $&fine_lead
-set fine_stop = $&fine_stop
 
-* fine ramp, 0.1 mV a cycle
-* the offset is the node input halfway between the last 0 and the first 1.
-alterparam lead=$fine_lead
-alterparam start=$fine_lead
-alterparam stop=$fine_stop
-alterparam finish=$fine_stop
-alterparam cycles=48
-reset
-tran 50p 3.3u
-let half = vdd/2
-meas tran t_edge0 when v(clk)=$&half rise=1
-meas tran t_flip when v(out)=$&half rise=1 td=120n
-let t_hit = t_edge0 + floor((t_flip - t_edge0)/period)*period
-let t_miss = t_hit - period
-let node = v(vpp) - v(vnn) - v(vdacp) + v(vdacn)
+* fine stages, 0.5 and 0.1 mV a cycle
+* each stage starts below the bracket of the stage before and reaches further
+* above it, because the ramp keeps rising while the comparator decides and a
+* bracket read at the clock edges lies low.
+set start_below = ( 1.4m 0.5m )
+set rate = ( 0.5m 0.1m )
+set counts = ( 7 12 )
+set stage = 1
+while $stage < 3
+  let start_level = $centre - $start_below[$stage]
+  let stop_level = start_level + $rate[$stage]*$counts[$stage]
+  let stop_time = ramp_begin + $counts[$stage]*period
+  set start_level = $&start_level
+  set stop_level = $&stop_level
+  set stop_time = $&stop_time
+  alterparam lead=$start_level
+  alterparam start=$start_level
+  alterparam stop=$stop_level
+  alterparam finish=$stop_level
+  alterparam cycles=$counts[$stage]
+  reset
+  tran 50p $stop_time
+
+  let half = vdd/2
+  let node = v(vpp) - v(vnn) - v(vdacp) + v(vdacn)
+  meas tran t_edge0 when v(clk)=$&half rise=1
+  meas tran t_flip when v(out)=$&half rise=1 td=120n
+  let t_hit = t_edge0 + floor((t_flip - t_edge0)/period)*period
+  let t_miss = t_hit - period
+  meas tran node_hit find node at=$&t_hit
+  meas tran node_miss find node at=$&t_miss
+  let centre = (node_hit + node_miss)/2
+  set centre = $&centre
+
+  let stage = $stage + 1
+  set stage = $&stage
+end
+
+* the offset is the node input halfway between the last 0 and the first 1
 let source = v(vpp_source) - v(vnn_source) - v(vdacp_source) + v(vdacn_source)
-meas tran node_hit find node at=$&t_hit
-meas tran node_miss find node at=$&t_miss
 meas tran source_hit find source at=$&t_hit
 meas tran source_miss find source at=$&t_miss
 let offset_mv = (node_hit + node_miss)/2*1e3

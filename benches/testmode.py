@@ -4,6 +4,7 @@ Run by signoff as a command bench: each frame is one ngspice run of the whole co
 and each round runs its frames side by side.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -18,10 +19,14 @@ from frames import BenchDataError, frames, logic_level, read_table  # noqa: E402
 
 CODE = 341
 LSB = 0.5 / 1024
-COARSE_FRAMES = 3
-FRAMES_A_ROUND = 4
+COARSE_SPAN_LSB = 40
+AT_ONCE = 3
 MOST_ROUNDS = 6
 RESOLUTION_LSB = 0.2
+CODE_MARGIN_LSB = 0.01
+DISAGREE_MARGIN_LSB = 0.25
+TEST_MARGIN_LSB = 0.2
+TEST_START_LSB = 0.5
 VRST = 1.35
 TEST_HALF = 5
 
@@ -44,41 +49,138 @@ def bracket(levels, outcomes, above):
     return pairs[first - 1][0], pairs[first][0]
 
 
-def spread_levels(low, high, count):
-    step = (high - low) / (count - 1)
-    return [low + index * step for index in range(count)]
+def line(levels, codes):
+    """Level at which the line through two coarse frames reaches CODE, and the line's slope in codes a volt."""
+    (low, low_code), (high, high_code) = sorted(zip(levels, codes))
+    slope = (high_code - low_code) / (high - low)
+    if slope <= 0:
+        raise SearchError(f"the coarse codes do not rise with DeltaV: {low_code} at {low:.5f} V, "
+                          f"{high_code} at {high:.5f} V")
+    # a code stands for the middle of its bin, half a code above its transition
+    return low + (CODE - 0.5 - low_code) / slope, slope
 
 
-def inside(low, high, count):
-    step = (high - low) / (count + 1)
-    return [low + (index + 1) * step for index in range(count)]
+def clip(window, observed):
+    """The part of window that the observed bracket leaves open, and whether each end still needs a frame."""
+    low, high = window
+    below, above = observed
+    least, touch = 2 * RESOLUTION_LSB * LSB, 0.01 * LSB
+
+    # a window outside the bracket moves to its edge and grows, so that repeated misses widen the search
+    if below is not None and high <= below + touch:
+        low, high = below, below + max(below - low, least)
+    if above is not None and low >= above - touch:
+        low, high = above - max(high - above, least), above
+
+    if below is not None and low <= below:
+        low = below
+    if above is not None and high >= above:
+        high = above
+    return low, high, below is None or low > below, above is None or high < above
 
 
-def search(run_round, centre, span, above, resolution):
-    """Transition level found in rounds of frames: the first spans centre +- span, later ones fill the bracket."""
-    levels = spread_levels(centre - span, centre + span, FRAMES_A_ROUND)
-    known = dict(zip(levels, run_round(levels)))
+def plan(window, observed, count):
+    """Levels for count frames that cut the open part of window into equal pieces, and the size of a piece."""
+    low, high, open_low, open_high = clip(window, observed)
+    pieces = count + 1 - open_low - open_high
+    if pieces < 1:
+        return [(low + high) / 2], math.inf
+    piece = (high - low) / pieces
+    first = low if open_low else low + piece
+    return [first + index * piece for index in range(count)], piece
+
+
+def needed(window, observed, resolution):
+    for count in range(1, AT_ONCE + 1):
+        if plan(window, observed, count)[1] <= resolution:
+            return count
+    return AT_ONCE
+
+
+def code_window(near, step):
+    """Where the codes of the frames near the transition put it, taking every code as step wide."""
+    low = max(level - (code - CODE + 1) * step for level, code in near)
+    high = min(level - (code - CODE) * step for level, code in near)
+    if low <= high:
+        return low - CODE_MARGIN_LSB * LSB, high + CODE_MARGIN_LSB * LSB
+
+    # codes that disagree show the steps are uneven here, so the window widens around the disagreement
+    return high - DISAGREE_MARGIN_LSB * LSB, low + DISAGREE_MARGIN_LSB * LSB
+
+
+class Transition:
+    def __init__(self, above):
+        self.above = above
+        self.known = {}
+
+    def observed(self):
+        if not self.known:
+            return None, None
+        return bracket(list(self.known), list(self.known.values()), self.above)
+
+    def done(self, resolution):
+        low, high = self.observed()
+        return low is not None and high is not None and high - low <= resolution * (1 + 1e-9)
+
+    def level(self):
+        low, high = self.observed()
+        return (low + high) / 2
+
+
+def search(run_round, estimate, slope, coarse):
+    """Normal-mode transition into CODE and test-mode threshold, found together in rounds of frames.
+
+    run_round takes a list of (level, test) and returns the code, or the count of 1 decisions, of each.
+    """
+    resolution = RESOLUTION_LSB * LSB
+    step = 1 / slope
+    normal = Transition(lambda code: code >= CODE)
+    test = Transition(lambda count: count >= TEST_HALF)
+    normal.known.update(coarse)
+    near = []
+
     for _ in range(MOST_ROUNDS):
-        low, high = bracket(list(known), list(known.values()), above)
-        if low is not None and high is not None and high - low <= resolution:
-            return (low + high) / 2
-        if low is None:
-            levels = spread_levels(high - 2 * span, high - span / FRAMES_A_ROUND, FRAMES_A_ROUND)
-        elif high is None:
-            levels = spread_levels(low + span / FRAMES_A_ROUND, low + 2 * span, FRAMES_A_ROUND)
+        jobs = []
+
+        # normal estimate
+        if near:
+            window = code_window(near, step)
+            count = needed(window, normal.observed(), resolution)
         else:
-            levels = inside(low, high, FRAMES_A_ROUND)
-        known |= dict(zip(levels, run_round(levels)))
-    raise SearchError(f"no transition within {resolution * 1e3:.3g} mV after {MOST_ROUNDS} more rounds")
+            # frames 1 / AT_ONCE of a code apart, so that their codes together place the transition that finely
+            half = step * (AT_ONCE - 1) / (2 * AT_ONCE)
+            window = (estimate - half, estimate + half)
+            count = AT_ONCE
+        if normal.done(resolution):
+            low, high = normal.observed()
+        else:
+            low, high, _, _ = clip(window, normal.observed())
+        testing = not test.done(resolution) and high - low <= TEST_START_LSB * LSB
 
+        # normal frames, leaving the test search one
+        if not normal.done(resolution):
+            if testing and not test.known:
+                count = min(count, AT_ONCE - 1)
+            jobs += [(level, 0) for level in plan(window, normal.observed(), count)[0]]
 
-def interpolate(levels, codes, target):
-    """First estimate of the level at which the code reaches target, from one coarse round."""
-    pairs = sorted(zip(levels, codes))
-    for (low, low_code), (high, high_code) in zip(pairs, pairs[1:]):
-        if low_code < target <= high_code:
-            return low + (high - low) * (target - low_code) / (high_code - low_code)
-    raise SearchError(f"code {target} lies outside the coarse round: {pairs}")
+        # test frames around the normal estimate
+        if testing and len(jobs) < AT_ONCE:
+            margin = TEST_MARGIN_LSB * LSB
+            window = (low - margin, high + margin)
+            count = min(needed(window, test.observed(), resolution), AT_ONCE - len(jobs))
+            jobs += [(level, 1) for level in plan(window, test.observed(), count)[0]]
+
+        for (level, mode), outcome in zip(jobs, run_round(jobs)):
+            if mode:
+                test.known[level] = outcome
+            else:
+                normal.known[level] = outcome
+                near.append((level, outcome))
+        if normal.done(resolution) and test.done(resolution):
+            return normal.level(), test.level()
+
+    raise SearchError(f"no bracket of {RESOLUTION_LSB} LSB for both modes after {MOST_ROUNDS} rounds "
+                      "past the coarse one")
 
 
 def deck(level, test):
@@ -124,24 +226,28 @@ class Frames:
         found = frames(read_table(place / "frames.txt"), self.threshold)
         if len(found) != 1:
             raise SearchError(f"{place}: {len(found)} strobes, one expected")
+        if test and found[0].code > 10:
+            raise SearchError(f"{place}: a count of {found[0].code} test decisions, at most 10 expected")
         return found[0].code
 
-    def round(self, levels, test):
-        jobs = [(self.count + index, level, test) for index, level in enumerate(levels)]
-        self.count += len(levels)
-        with ThreadPoolExecutor(len(jobs)) as pool:
+    def round(self, jobs):
+        jobs = [(self.count + index, level, test) for index, (level, test) in enumerate(jobs)]
+        self.count += len(jobs)
+        with ThreadPoolExecutor(min(len(jobs), AT_ONCE)) as pool:
             return list(pool.map(self.one, jobs))
+
+
+def measure(run_round):
+    """Normal-mode transition and test-mode threshold, from two coarse frames and then the search."""
+    coarse = [(CODE - COARSE_SPAN_LSB) * LSB, (CODE + COARSE_SPAN_LSB) * LSB]
+    codes = run_round([(level, 0) for level in coarse])
+    estimate, slope = line(coarse, codes)
+    return search(run_round, estimate, slope, dict(zip(coarse, codes)))
 
 
 def main():
     runner = Frames(Path(os.environ.get("SIGNOFF_DIR", ".")) / "frames")
-    ideal = CODE * LSB
-    coarse = spread_levels(ideal - 40 * LSB, ideal + 40 * LSB, COARSE_FRAMES)
-    estimate = interpolate(coarse, runner.round(coarse, 0), CODE)
-    normal = search(lambda levels: runner.round(levels, 0), estimate, 1.0 * LSB, lambda code: code >= CODE,
-                    RESOLUTION_LSB * LSB)
-    threshold = search(lambda levels: runner.round(levels, 1), normal, 0.5 * LSB, lambda count: count >= TEST_HALF,
-                       RESOLUTION_LSB * LSB)
+    normal, threshold = measure(runner.round)
     print(f"normal_mv = {normal * 1e3:.5f}")
     print(f"test_mv = {threshold * 1e3:.5f}")
     print(f"frames = {runner.count}")

@@ -1,6 +1,6 @@
 # kc_comparator
 
-kc_comparator is a four-input double-tail dynamic comparator with PMOS input pairs, after the four-input comparator in "Low-Power Single-Ended SAR ADC Using Symmetrical DAC Switching for Image Sensors With Passive CDS and PGA Technique" (section III.C). Pair one compares VPP with VDACP and pair two compares VDACN with VNN. The VPP and VDACN devices drive first_x and the VDACP and VNN devices drive first_y, so the pairs sum their currents and OUT is 1 when (VPP - VNN) > (VDACP - VDACN). The cell is in cells/kc_comparator.spice and its testbench in benches/comparator.sp.
+kc_comparator is a four-input double-tail dynamic comparator with PMOS input pairs, after the four-input comparator in "Low-Power Single-Ended SAR ADC Using Symmetrical DAC Switching for Image Sensors With Passive CDS and PGA Technique" (section III.C). Pair one compares VPP with VDACP and pair two compares VDACN with VNN. The VPP and VDACN devices drive first_x and the VDACP and VNN devices drive first_y, so the pairs sum their currents and OUT is 1 when (VPP - VNN) > (VDACP - VDACN). The cell is in cells/kc_comparator.spice, its testbench in benches/comparator.sp and the offset search alone in benches/comparator_offset.sp.
 
 ## Ports
 
@@ -37,9 +37,24 @@ When CLK falls, clear rises only after tail_gate is high, so the reset switches 
 
 pfet_01v8 has a high threshold. At tt it needs a source-gate voltage of about 1.16 V to carry 1 uA a square (W/L 6, bulk at the source). A pair whose gates sit at 0.5 V at ss_cold with 1.62 V is therefore close to off. In the bit cycles VPP + VNN and VDACP + VDACN are both VREF, so when pair one is at 0.5 V pair two is at 0 V and carries the decision. The range-check extremes were run in a scratch transient with 1 kohm sources at tt, ss_cold and ff_hot. All seven cases decided correctly, among them VPP = 0.75 V with VNN = -0.25 V against a DAC at mid scale, and VPP = -0.05 V with VNN = 0.55 V.
 
+## Offset measurement
+
+The offset is the differential input at the comparator's own nodes, v(vpp) − v(vnn) − v(vdacp) + v(vdacn), halfway between the last 0 and the first 1 decision of a rising ramp of 0.1 mV a cycle at the sources. The input capacitance makes each step 0.098 mV at the nodes, which is the resolution. The 0.1 mV ramp is placed by coarser ramps in stages. Each stage starts a little below the bracket of the stage before and reaches further above it, because the input keeps rising while the comparator decides, so a bracket read at the clock edges lies low (by about 0.4 mV at 8 mV a cycle).
+
+benches/comparator_offset.sp holds only this search, with stages of 8 mV a cycle from −32 to +32 mV, 1 mV and 0.1 mV, and row comparator_offset takes its 20 fixed-seed samples at tt from it. It prints no offset unless its last stage ends high after exactly one output edge. benches/comparator.sp keeps its coarse ramp of 2 mV a cycle, which also gives the divider and the energy, and follows it with stages of 0.5 and 0.1 mV a cycle. Both decks hold the same instances in the same order and the seed is the sample number, so a sample draws the same mismatch in both.
+
+| sample at tt | testbench, 48-cycle fine ramp (mV) | comparator_offset.sp (mV) |
+|---|---|---|
+| 1 | −0.157 | −0.206 |
+| 2 | −6.987 | −6.964 |
+| 3 | 7.023 | 6.954 |
+| 4 | 1.602 | 1.656 |
+
+The two agree within the resolution. Over 20 samples the search read a sigma of 3.51 mV. A run of it takes about 24 s of CPU at tt on one thread, against 71 s for the testbench with its 48-cycle fine ramp and 56 s with its stages.
+
 ## Results
 
-The figures come from the schematic with the testbench's floating sources (0.5 pF stacks, 0.65 pF plates), run by `signoff sim signoff/keelcolumn.toml comparator --corner tt,ss_cold,ff_hot --samples 0` on the cell with its tail clamps and the sign-off's simulator options (reltol 1e-4, Gear integration). The offset sigma comes from the CI sign-off run named in the README (row comparator_offset, 20 fixed-seed samples at tt).
+The figures come from the schematic with the testbench's floating sources (0.5 pF stacks, 0.65 pF plates), run by `signoff sim signoff/keelcolumn.toml comparator --corner tt,ss_cold,ff_hot --samples 0` on the cell with its tail clamps and the sign-off's simulator options (reltol 1e-4, Gear integration). The offset sigma comes from the CI sign-off run named in the README (row comparator_offset, 20 fixed-seed samples at tt, then read from the testbench).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -51,9 +66,9 @@ The figures come from the schematic with the testbench's floating sources (0.5 p
 | cl_reset_ff (largest of the three levels) | 13.6 | 14.7 | 12.8 |
 | cl_0v_ff, cl_250mv_ff, cl_500mv_ff | 12.3, 12.9, 13.6 | 13.0, 13.7, 14.7 | 11.8, 12.2, 12.8 |
 | idle_current_na | 0.85 | 0.05 | 126 |
-| out_toggles in the fine ramp | 1 | 1 | 1 |
+| out_toggles in the last fine ramp | 1 | 1 | 1 |
 
-The testbench's ramps were later shortened to 2 mV a cycle over 32 cycles and 0.1 mV a cycle over 48 cycles, which halves its CPU time in the sign-off. A run of the shortened bench at the three corners (`signoff sim signoff/keelcolumn.toml comparator --corner tt,ss_cold,ff_hot --samples 0`) read a nominal offset of 0.040, −0.054 and 0.037 mV with a resolution of 0.098 mV, and the same cl_reset_ff as the table (13.6, 14.7 and 12.8 fF). With the clamps the capacitance after an evaluation equals the capacitance with the clock held low. From the kit's coefficient the four inputs alone give 3.90 mV of offset sigma. The idle current at ff_hot is the leakage of the clamped tails and the latch at 85 C.
+The testbench's ramps were later shortened to 2 mV a cycle over 32 cycles and 0.1 mV a cycle over 48 cycles, which halves its CPU time in the sign-off. A run of the shortened bench at the three corners (`signoff sim signoff/keelcolumn.toml comparator --corner tt,ss_cold,ff_hot --samples 0`) read a nominal offset of 0.040, −0.054 and 0.037 mV with a resolution of 0.098 mV, and the same cl_reset_ff as the table (13.6, 14.7 and 12.8 fF). With the staged fine search in place of the 48-cycle ramp, the same command read −0.042, 0.010 and −0.001 mV at a resolution of 0.098 mV, a delay of 4.22, 8.00 and 2.82 ns, and the same energy and capacitances. With the clamps the capacitance after an evaluation equals the capacitance with the clock held low. From the kit's coefficient the four inputs alone give 3.90 mV of offset sigma. The idle current at ff_hot is the leakage of the clamped tails and the latch at 85 C.
 
 In the converter, the sum of the sampled pair lies some 6 to 9 mV below the sum of the DAC pair. A scratch ramp with that split moved the threshold by +3.1 mV with the pairs at 0.03 and 0.47 V and by −3.1 mV the other way round, and not at all at mid scale, which acts mostly as a gain error. The convert bench's fit error stayed below 0.9 LSB at every corner.
 
