@@ -89,6 +89,10 @@ make check      # the tests, signoff run on every configuration in signoff/, and
 
 The CI run above took 78 min 28 s of wall time and 544 CPU-minutes on 8 cores (32,639 s of user time under /usr/bin/time), with a few of the session's own simulations running beside it for about 40 minutes. That is far over the 30 minutes and 180 CPU-minutes that CI is meant to fit. A converter frame costs about 100 s of CPU on one thread at tt with the drawn blocks (the offset bench's two frames and start-up took 228 s of user time in `signoff sim signoff/keelcolumn.toml offset --corner tt`), and about 130 s of wall time when every core is busy. The run holds about 250 frames: the testmode bench 19 frames a corner (rounds of four frames side by side, starting its test-mode search from the normal-mode transition), the cds bench 6 frames at three corners and five samples, the offset bench 2 frames at three corners and twenty samples, and the convert, gain, ends, stress and power benches. The comparator bench's ramps were halved (2 mV and 0.1 mV a cycle) to halve its 23 runs. A 2-core machine would not finish this CI within its 120 minutes.
 
+
+## Run of commit bc60158
+
+`.ci/run` on a fresh clone of commit bc60158 with an empty HOME took 41 min 25 s of wall time and 294 CPU-minutes (17,554 s user, 100 s system, /usr/bin/time) on 8 cores, after the comparator's mismatch run moved to a short staged search (benches/comparator_offset.sp), the testmode bench's search was cut to 10 or 11 frames a corner, and the sign-off set `xtrtol=7` (doc/notes/converter-simulation-tolerance.md). It is still over the 30 minutes and 180 CPU-minutes asked. The three block configurations gave SIGNOFF PASS. keelcolumn gave SIGNOFF FAIL on one item only: the row first_frame, pending until then, was met at every corner, so its pending row was removed; nothing else changed after that run. The testmode runs of this session read 9 ones, not 10, in every test-mode frame above the threshold at tt and at ss_cold; the cause was not examined.
 ## Clock duty
 
 On the schematic design of commit 2115a1f, one run of the cds bench with a 45 % clock duty, `signoff sim signoff/keelcolumn.toml cds --corner tt --at duty=0.45`, converted all four frames to code 528: a shift of 0 LSB (design review R1). It is a record, not a CI row.
