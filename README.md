@@ -92,7 +92,7 @@ The CI run above took 78 min 28 s of wall time and 544 CPU-minutes on 8 cores (3
 
 ## Run of commit bc60158
 
-`.ci/run` on a fresh clone of commit bc60158 with an empty HOME took 41 min 25 s of wall time and 294 CPU-minutes (17,554 s user, 100 s system, /usr/bin/time) on 8 cores, after the comparator's mismatch run moved to a short staged search (benches/comparator_offset.sp), the testmode bench's search was cut to 10 or 11 frames a corner, and the sign-off set `xtrtol=7` (doc/notes/converter-simulation-tolerance.md). It is still over the 30 minutes and 180 CPU-minutes asked. The three block configurations gave SIGNOFF PASS. keelcolumn gave SIGNOFF FAIL on one item only: the row first_frame, pending until then, was met at every corner, so its pending row was removed; nothing else changed after that run. The testmode runs of this session read 9 ones, not 10, in every test-mode frame above the threshold at tt and at ss_cold; the cause was not examined.
+`.ci/run` on a fresh clone of commit bc60158 with an empty HOME took 41 min 25 s of wall time and 294 CPU-minutes (17,554 s user, 100 s system, /usr/bin/time) on 8 cores, after the comparator's mismatch run moved to a short staged search (benches/comparator_offset.sp), the testmode bench's search was cut to 10 or 11 frames a corner, and the sign-off set `xtrtol=7` (doc/notes/converter-simulation-tolerance.md). It is still over the 30 minutes and 180 CPU-minutes asked. The three block configurations gave SIGNOFF PASS. Its figures (extracted blocks, comparator from its schematic): conversion 1.32 LSB at tt and 3.5 at ss_cold, first_frame 0 to 1 LSB, offset sigma 2.11 mV, comparator_offset sigma 3.51 mV, test_threshold 0 to 0.005 LSB, power 7.44 uW, +6 dB dark 13 to 36, top_in_range 899 to 912, device_stress_v 1.92 to 2.23 V, junction_forward_v 0.25 to 0.30 V, the other rows as in the table above within one code. keelcolumn gave SIGNOFF FAIL on one item only: the row first_frame, pending until then, was met at every corner, so its pending row was removed; nothing else changed after that run. The testmode runs outside CI (`signoff sim signoff/keelcolumn.toml testmode`, extracted blocks) read 9 ones, not 10, in every test-mode frame above the threshold at tt and at ss_cold; the cause was not examined.
 ## Clock duty
 
 On the schematic design of commit 2115a1f, one run of the cds bench with a 45 % clock duty, `signoff sim signoff/keelcolumn.toml cds --corner tt --at duty=0.45`, converted all four frames to code 528: a shift of 0 LSB (design review R1). It is a record, not a CI row.
