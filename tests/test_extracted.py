@@ -5,8 +5,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from kcmodel.extracted import (ExtractionError, bridge_side, capacitances, dac_steps, gain_errors,  # noqa: E402
-                               sampler_network, stacked_gain)
+from kcmodel.extracted import (ExtractionError, bridge_side, capacitances, dac, dac_steps, gain_errors,  # noqa: E402
+                               match_sizes, sampler_network, stacked_gain)
 from kcmodel.stack import FEMTO, bridge_for, mim_farads  # noqa: E402
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -65,3 +65,30 @@ def test_gain_errors_take_the_dac_step_of_each_gain():
     assert errors["-6"] < 0 < errors["+6"]
     errors = gain_errors({"-6": steps["-6"], "0": steps["0"], "+6": steps["+6"]}, steps)
     assert errors == {"-6": pytest.approx(0.0), "+6": pytest.approx(0.0)}
+
+
+def test_match_sizes_zero_both_gain_errors():
+    found = {"msb_unit": 260 * FEMTO, "top_load": 40 * FEMTO, "match_a": 0.0, "match_b": 0.0}
+    stack = {"-6": 0.99, "0": 0.956, "+6": 0.822}
+    found["match_a"], found["match_b"] = match_sizes(found, stack, 14 * FEMTO)
+    assert found["match_a"] > 0 and found["match_b"] > 0
+    errors = gain_errors(stack, dac_steps(found, 14 * FEMTO))
+    assert errors == {"-6": pytest.approx(0.0, abs=1e-9), "+6": pytest.approx(0.0, abs=1e-9)}
+
+
+def dac_text(wiring):
+    lines = [".subckt kc_dac TOP LOW NA NB FAR"]
+    for bit in range(5):
+        for unit in range(2 ** bit):
+            lines.append(f"Xm{bit}_{unit} TOP P{bit + 5} {MIM} w=11 l=11")
+            lines.append(f"Xl{bit}_{unit} LOW P{bit} {MIM} w=4 l=4")
+    lines += [f"Xb TOP LOW {MIM} w=12 l=12", f"Xa NA FAR {MIM} w=12 l=12", f"Xc NB FAR {MIM} w=25 l=25",
+              f"Cw0 TOP VSSA {wiring}", ".ends"]
+    return "\n".join(lines)
+
+
+def test_dac_corner_scales_devices_and_not_wiring():
+    typical, high = dac(dac_text("40f")), dac(dac_text("40f"), 1.115)
+    assert high["msb_unit"] == pytest.approx(1.115 * typical["msb_unit"])
+    assert high["match_b"] == pytest.approx(1.115 * typical["match_b"])
+    assert high["top_load"] == pytest.approx(typical["top_load"]) == pytest.approx(40 * FEMTO)

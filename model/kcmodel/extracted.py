@@ -78,9 +78,10 @@ def load(table, net, plates):
                if net in pair and len(pair) == 2 and not (pair - {net}) & plates)
 
 
-def dac(text):
-    """Extracted units, bridge and plate loads of kc_dac, in farads."""
-    table = capacitances(text, "kc_dac")
+def dac(text, mim_scale=1.0):
+    """Extracted units, bridge and plate loads of kc_dac, in farads; mim_scale takes a capacitor corner."""
+    table = {pair: (wiring, [mim_scale * device for device in devices])
+             for pair, (wiring, devices) in capacitances(text, "kc_dac").items()}
     msb_plates = {f"p{bit}" for bit in range(5, 10)}
     lsb_plates = {f"p{bit}" for bit in range(5)} | {"base"}
     msb = [between(table, "top", plate) for plate in sorted(msb_plates)]
@@ -114,6 +115,9 @@ def bridge_side(found):
 
 
 COMPARATOR_LOAD = 14e-15
+# the MIM area capacitance of each corner against its typical 2.0 fF/um2 (the kit's parameters_cap_high,
+# _nom and _low: 2.23, 2.00 and 1.78 fF/um2); the extracted wiring does not move with the corner
+MIM_SCALE = {"tt": 1.0, "ss_cold": 2.23 / 2.0, "ff_hot": 1.78 / 2.0}
 PLATES = {"s1i": "s1i", "b1i": "b1i", "s2i": "s2i", "out": "t2i", "s1ii": "s1ii", "b1ii": "b1ii", "s2ii": "s2ii",
           "t2ii": "t2ii"}
 
@@ -161,6 +165,22 @@ def dac_steps(found, load):
             "+6": array / (fixed + found["match_a"] + found["match_b"])}
 
 
+def match_sizes(found, stack, load):
+    """Match capacitors (extracted totals, farads) that put both gain errors at zero.
+
+    The code span of a gain is its stack gain over its DAC step, so -6 dB needs
+    step(0) = step(-6) k(0) / k(-6) and +6 dB needs step(+6) = step(0) k(+6) / k(0), where
+    step(0) = 32 Cu / (32 Cu + Ctop + Cload + Ca) and step(+6) adds Cb.
+    """
+    array = 32 * found["msb_unit"]
+    fixed = array + found["top_load"] + load
+    step_minus6 = array / fixed
+    step_0 = step_minus6 * stack["0"] / stack["-6"]
+    step_plus6 = step_0 * stack["+6"] / stack["0"]
+    match_a = array / step_0 - fixed
+    return match_a, array / step_plus6 - fixed - match_a
+
+
 def gain_errors(stack, steps):
     """The gain rows' figures: code spans at -6 and +6 dB against half and twice 0 dB, in percent."""
     codes = {gain: stack[gain] / steps[gain] for gain in stack}
@@ -176,19 +196,30 @@ def stacked_gain(network, driven, gain, vrst=1.35, vdda=1.8, vref=0.5, delta=0.1
     return (spans[1] - spans[0]) / (2 * GAINS[gain] * delta)
 
 
+def corner_figures(dac_text, sampler_text, corner, load=COMPARATOR_LOAD):
+    """Stack gains, DAC steps, gain errors and the match capacitors that would zero them, at one corner."""
+    found = dac(dac_text, MIM_SCALE[corner])
+    network, driven = sampler_network(sampler_text, load, MIM_SCALE[corner])
+    stack = {gain: stacked_gain(network, driven, gain) for gain in GAINS}
+    steps = dac_steps(found, load)
+    return found, stack, steps, gain_errors(stack, steps), match_sizes(found, stack, load)
+
+
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         raise SystemExit("usage: python3 -m kcmodel.extracted EXTRACTED_KC_DAC_SPICE EXTRACTED_KC_SAMPLER_SPICE")
-    found = dac(open(sys.argv[1]).read())
-    for name, value in found.items():
-        print(f"{name}_ff = {value / FEMTO:.3f}")
-    print(f"bridge_side_um = {bridge_side(found):.3f}")
-    network, driven = sampler_network(open(sys.argv[2]).read(), COMPARATOR_LOAD)
-    stack = {gain: stacked_gain(network, driven, gain) for gain in GAINS}
-    steps = dac_steps(found, COMPARATOR_LOAD)
-    for gain, name in (("-6", "minus6"), ("0", "0"), ("+6", "plus6")):
-        print(f"stack_gain_{name}db = {stack[gain]:.5f}")
-        print(f"dac_step_{name}db = {steps[gain]:.5f}")
-    errors = gain_errors(stack, steps)
-    print(f"minus6_error_pct = {errors['-6']:.3f}")
-    print(f"plus6_error_pct = {errors['+6']:.3f}")
+    dac_text, sampler_text = (open(path).read() for path in sys.argv[1:])
+    for corner in MIM_SCALE:
+        found, stack, steps, errors, (match_a, match_b) = corner_figures(dac_text, sampler_text, corner)
+        print(f"[{corner}] mim_scale = {MIM_SCALE[corner]:.4f}")
+        if corner == "tt":
+            for name, value in found.items():
+                print(f"{name}_ff = {value / FEMTO:.3f}")
+            print(f"bridge_side_um = {bridge_side(found):.3f}")
+        for gain, name in (("-6", "minus6"), ("0", "0"), ("+6", "plus6")):
+            print(f"stack_gain_{name}db = {stack[gain]:.5f}")
+            print(f"dac_step_{name}db = {steps[gain]:.5f}")
+        print(f"minus6_error_pct = {errors['-6']:.3f}")
+        print(f"plus6_error_pct = {errors['+6']:.3f}")
+        print(f"match_a_for_zero_ff = {match_a / FEMTO:.3f} (extracted total; drawn {found['match_a'] / FEMTO:.3f})")
+        print(f"match_b_for_zero_ff = {match_b / FEMTO:.3f} (extracted total; drawn {found['match_b'] / FEMTO:.3f})")

@@ -65,7 +65,18 @@ The areas are the sign-off's figures of the same CI run. The converter holds two
 
 ## Gain on the extracted network
 
-model/kcmodel/extracted.py reads the extracted DAC and sampler netlists and runs the charge model of the stacking order on them (every wiring and device capacitance between plate nets, the comparator's 14 fF on the output, no transistor junctions). Before the match capacitors were resized it gave the gain rows' figures as +1.46 % at −6 dB and −8.09 % at +6 dB, where the gain bench on the same extracted network read +2.08 % and −7.12 % at tt. The match capacitors were then resized from the bench's errors, and the bench read 0.00 % and 0.17 % at tt, 0.35 % and 3.81 % at ss_cold, 1.02 % and 1.71 % at ff_hot. The model was not run at the corners, whose MIM values differ by about 11 %.
+model/kcmodel/extracted.py reads the extracted DAC and sampler netlists and runs the charge model of the stacking order on them: every wiring and device capacitance between plate nets, the comparator's 14 fF on the output, the MIM devices scaled to each corner's area capacitance (the kit's 2.23, 2.00 and 1.78 fF/um² at high, typical and low capacitance) while the extracted wiring stays fixed, and no transistor junctions, switch charge or comparator kick. Before the match capacitors were resized it gave +1.46 % at −6 dB and −8.09 % at +6 dB at tt, where the gain bench on the same extracted network read +2.08 % and −7.12 %. The match capacitors were then resized from the bench's errors at tt.
+
+Signed gain errors with the drawn match capacitors, the model from `python3 -m kcmodel.extracted ../build/extracted/kc_dac.spice ../build/extracted/kc_sampler.spice` in model/ (netlists from `signoff extract` of commit 14bb8c6's layouts), the bench from the codes of the CI run of commit bc60158 (the gain row prints their absolute values):
+
+| gain | source | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| −6 dB | stacking equations, extracted capacitances | −0.57 % | −0.89 % | −0.19 % |
+| −6 dB | gain bench, extracted network | +0.34 % | +0.35 % | +1.02 % |
+| +6 dB | stacking equations, extracted capacitances | −1.01 % | +0.24 % | −2.42 % |
+| +6 dB | gain bench, extracted network | +0.17 % | +3.81 % | −1.71 % |
+
+The model puts 2.7 % of spread into the +6 dB error across the corners, because the MIM devices move by ±11 % and the wiring on the plates does not; the bench spreads 5.5 %, more than the 5 % that any centring could fit within ±2.5 %. The rest lies in the terms the model does not hold yet (the comparator's kick, which doc/notes/converter-ss-cold-linearity.md finds largest at ss_cold, junctions and switch charge). The model's own sizes for zero error at tt are 301 fF and 1417 fF of extracted total against the drawn 351 fF and 1322 fF; the drawn ones, from the bench, stay, since the model misses the bench at tt by 0.9 % and 1.2 %. Sizing from the model waits for the error model of issue 7 (signoff/pending, model-extracted).
 
 ## Records outside CI
 
