@@ -90,7 +90,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - misses cds_rejection margin; a false datasheet claim
      - The equalize half now drives the input plates to BASE through base2 and mid, so every frame, the first one included, starts from the same plate levels, and reset holds that state.
      - own row first_frame (1 code) from the cds bench, whose VRST sweep now follows two frames at DeltaV 0.45 V
-     - pending after three recorded attempts (doc/notes/converter-first-frame.md): 2, 1 and 3 codes at tt, ss_cold and ff_hot on the extracted network
+     - met on the extracted network at every corner once the sign-off kept ngspice's default time-step control (doc/notes/converter-simulation-tolerance.md): 1, 1 and 0 codes at tt, ss_cold and ff_hot in the CI run of commit bc60158, after 2, 1 and 3 codes in that of 8935cef (doc/notes/converter-first-frame.md)
    * - R12
      - The planned error model leaves out the tracking factor of the sampling windows and the comparator's kickback gain, which put the transistor codes 3 to 10 LSB from the model at full scale.
      - misses model_agreement

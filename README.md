@@ -17,41 +17,41 @@ keelcolumn is a 10-bit, 1 MS/s column-parallel SAR converter for a CMOS image se
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (which runs `signoff run` on every configuration in signoff/) on a fresh clone of commit 8935cef with an empty HOME. The sampler, bootstrap and DAC were simulated from their extracted layouts (capacitance only) in every converter bench, and the comparator and the kit cells at the logic boundary from their SPICE netlists. The source column says which. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). After that run only signoff/pending, the dark rows' lower bound (from 12 to 14 codes, three sigmas of that run's offset row), the converter benches' time-outs and the documents changed.
+Every figure below comes from one run of `.ci/run` (which runs `signoff run` on every configuration in signoff/) on a fresh clone of commit 181e0af with an empty HOME (40 min 18 s of wall time, 288 CPU-minutes; section Time). The sampler, bootstrap and DAC were simulated from their extracted layouts (capacitance only) in every converter bench, and the comparator and the kit cells at the logic boundary from their SPICE netlists. The source column says which. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). After that run only the documents changed. The run of commit bc60158 gave the same figures.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
 | strobes (frames of the eight-level run with a strobe) | 8 | 8 | 8 | 8 | extracted | met |
-| conversion, worst error after a gain and offset fit | 2 LSB | 1.75 | 4 | 1.25 | extracted | missed at ss_cold, pending |
+| conversion, worst error after a gain and offset fit | 2 LSB | 1.32 | 3.5 | 1.25 | extracted | missed at ss_cold, pending |
 | cds_rejection, VRST 1.2 to 1.5 V at DeltaV 0.25 V | 2 LSB | 0 | 0 | 0 | extracted | met |
-| cds_columns, the same over 5 fixed-seed samples | 2 LSB | 0 to 1 | | | extracted | met |
-| first_frame, first frame against a later one at DeltaV 0.45 V (R11) | 1 LSB | 2 | 1 | 3 | extracted | missed, pending |
+| cds_columns, the same over 5 fixed-seed samples | 2 LSB | 0 | | | extracted | met |
+| first_frame, first frame against a later one at DeltaV 0.45 V (R11) | 1 LSB | 1 | 1 | 0 | extracted | met |
 | gain_plus6, +6 dB against twice 0 dB | 2.5 % | 0.17 | 3.81 | 1.71 | extracted | missed at ss_cold, pending |
-| gain_minus6, −6 dB against half of 0 dB | 2.5 % | 0.00 | 0.35 | 1.02 | extracted | met |
-| offset, sigma of 20 fixed-seed samples | 4 mV | 2.13 | | | extracted | met |
-| test_threshold at code 341 | 1 LSB | 0.07 | 0.13 | 0.07 | extracted | met |
-| power, analog with VREF and VCM | 30 uW | 7.51 | | | extracted | met |
+| gain_minus6, −6 dB against half of 0 dB | 2.5 % | 0.34 | 0.35 | 1.02 | extracted | met |
+| offset, sigma of 20 fixed-seed samples | 4 mV | 2.11 | | | extracted | met |
+| test_threshold at code 341 | 1 LSB | 0 | 0.005 | 0 | extracted | met |
+| power, analog with VREF and VCM | 30 uW | 7.44 | | | extracted | met |
 | noise at +6 dB | 450 uV | | | | | pending: the error model is not built |
 | model_agreement | 1 LSB | | | | | pending: the error model is not built |
 | dnl, inl, sndr (stretch) | 0.7 LSB, 1.5 LSB, 54 dB | | | | | pending: the error model is not built |
 | logic_bench, logic_coverage, logic_reset | | | | | | pending: the logic bench is not built |
 | flow_routing, flow_slack_slow, flow_slack_fast | | | | | | pending: the flow script is not written |
 | comparator_cl, input capacitance in reset (R3) | 25 fF | 13.6 | 14.7 | 12.8 | schematic | met |
-| comparator_offset, sigma of 20 samples (R3) | 5.9 mV | 3.53 | | | schematic | met |
+| comparator_offset, sigma of 20 samples (R3) | 5.9 mV | 3.51 | | | schematic | met |
 | overrange, +6 dB at DeltaV 1.0 V (R4) | 1023 | 1023 | 1023 | 1023 | extracted | met |
-| dark_unclipped, +6 dB at DeltaV 0 (R15) | 14 to 32 | 26 | 13 | 36 | extracted | missed, pending |
+| dark_unclipped, +6 dB at DeltaV 0 (R15) | 14 to 32 | 25 | 13 | 36 | extracted | missed, pending |
 | dark_0db, 0 dB at DeltaV 0 (R15) | 14 to 32 | 20 | 22 | 21 | extracted | met |
 | dark_minus6, −6 dB at DeltaV 0 (R15) | 14 to 32 | 20 | 24 | 18 | extracted | met |
 | dark_minus6_columns, −6 dB dark code over 20 samples (R15) | 1 or more | 14 to 26 | | | extracted | met |
-| top_in_range, +6 dB at DeltaV 0.225 V | 900 to 1022 | 906 | 911 | 899 | extracted | missed at ff_hot, pending |
+| top_in_range, +6 dB at DeltaV 0.225 V | 900 to 1022 | 906 | 912 | 899 | extracted | missed at ff_hot, pending |
 | booster_vgs, switch gate above VIN while tracking (R4) | 2.0 V | 1.69 | 1.53 | 1.84 | extracted | met |
-| device_stress_v, largest terminal pair (R10) | 1.98 V | 2.10 | 1.93 | 2.24 | extracted | missed, pending |
-| junction_forward_v, largest forward bias (R10) | 0.3 V | 0.30 | 0.31 | 0.26 | extracted | missed at ss_cold, pending |
+| device_stress_v, largest terminal pair (R10) | 1.98 V | 2.10 | 1.92 | 2.23 | extracted | missed, pending |
+| junction_forward_v, largest forward bias (R10) | 0.3 V | 0.298 | 0.304 | 0.254 | extracted | missed at ss_cold, pending |
 | bootstrap_ron, kc_bootstrap alone | 300 ohm | 159.7 | 186.2 | 169.8 | extracted | met |
 | dac_carry, kc_dac alone, code 31 to 32 | 0.5 to 1.5 LSB | 1.02 | 0.83 | 1.22 | extracted | met |
 | sampler_k0, kc_sampler alone, stacked slope at 0 dB | 0.9 to 1.0 | 0.918 | 0.944 | 0.910 | extracted | met |
 
-The same run converted the eight 0 dB levels (1/16 to 15/16 of full scale) at tt to codes 81, 203, 325, 448, 570, 694, 817 and 942. The three drawn blocks passed DRC (KLayout and Magic, zero errors) and LVS, and the planted faults were caught: the SIG booster returned to VDDA (row booster_vgs) and one unit of C1 drawn 10 % short (LVS of kc_sampler). The verdict of keelcolumn was SIGNOFF FAIL on three rows that now stand in signoff/pending (conversion, gain_plus6 and first_frame), so with the pending list of this commit the same figures give SIGNOFF OPEN. The three block configurations gave SIGNOFF PASS.
+The same run converted the eight 0 dB levels (1/16 to 15/16 of full scale) at tt to codes 81, 203, 325, 447, 570, 694, 817 and 941. The three drawn blocks passed DRC (KLayout and Magic, zero errors) and LVS, and the planted faults were caught: the SIG booster returned to VDDA (row booster_vgs) and one unit of C1 drawn 10 % short (LVS of kc_sampler). The verdict of keelcolumn was SIGNOFF OPEN, every unmet row standing in signoff/pending, and the three block configurations gave SIGNOFF PASS.
 
 ## Drawn blocks
 
@@ -98,12 +98,12 @@ make check      # the tests, signoff run on every configuration in signoff/, and
 
 ## Time
 
-The CI run above took 78 min 28 s of wall time and 544 CPU-minutes on 8 cores (32,639 s of user time under /usr/bin/time), with a few of the session's own simulations running beside it for about 40 minutes. That is far over the 30 minutes and 180 CPU-minutes that CI is meant to fit. A converter frame costs about 100 s of CPU on one thread at tt with the drawn blocks (the offset bench's two frames and start-up took 228 s of user time in `signoff sim signoff/keelcolumn.toml offset --corner tt`), and about 130 s of wall time when every core is busy. The run holds about 250 frames: the testmode bench 19 frames a corner (rounds of four frames side by side, starting its test-mode search from the normal-mode transition), the cds bench 6 frames at three corners and five samples, the offset bench 2 frames at three corners and twenty samples, and the convert, gain, ends, stress and power benches. The comparator bench's ramps were halved (2 mV and 0.1 mV a cycle) to halve its 23 runs. A 2-core machine would not finish this CI within its 120 minutes.
+The CI run of the results table (commit 181e0af, fresh clone, empty HOME, nothing else running) took 40 min 18 s of wall time and 288 CPU-minutes on 8 cores (17,180 s of user and 98 s of system time under /usr/bin/time). That is still over the 30 minutes and 180 CPU-minutes that CI is meant to fit, and a 2-core machine would need about 2 h 25 min, over CI's 120 minutes: this is unmet. The converter frames cost it: about 190 frames of 1 us, each 50 s of CPU at tt on an idle machine and up to 90 s with every core busy. The run holds the testmode bench's 10 or 11 frames a corner (rounds of three side by side), the cds bench's 6 frames at three corners and five samples, the offset bench's 2 frames at three corners and twenty samples, the convert, gain, ends, stress and power benches, and the comparator's twenty-sample staged offset search. Earlier runs: 78 min 28 s and 544 CPU-minutes for commit 8935cef, before the comparator's mismatch run moved to a staged search, the testmode search was cut from 19 frames a corner, and the sign-off set `xtrtol=7` (doc/notes/converter-simulation-tolerance.md); 41 min 25 s and 294 CPU-minutes for commit bc60158. A larger largest time step was tried on the offset bench at tt, outside CI: 2 ns and 5 ns in place of 1 ns saved 3 % and 10 % of the time but moved the bench's input figure to −364 mV and, at 5 ns, the booster's gate figure to 2.55 V, so the step stays at 1 ns.
 
+## Test mode near the threshold
 
-## Run of commit bc60158
+In the testmode runs of the CI run of commit 181e0af, every test-mode frame lies within 0.4 mV of the threshold at code 341. At tt and at ss_cold each counted either 0 or 9 ones, never 10 (counts 0, 9, 0, 0, 9 at tt and 9, 0, 0 at ss_cold); at ff_hot they counted 0 or 10. So at two corners one decision of the ten differs from the others. Which one, and why, was not simulated. The test_threshold row takes the transition at a count of 5 and is met; a tester that expects a count of 10 just above the threshold has not been checked against the transistor converter.
 
-`.ci/run` on a fresh clone of commit bc60158 with an empty HOME took 41 min 25 s of wall time and 294 CPU-minutes (17,554 s user, 100 s system, /usr/bin/time) on 8 cores, after the comparator's mismatch run moved to a short staged search (benches/comparator_offset.sp), the testmode bench's search was cut to 10 or 11 frames a corner, and the sign-off set `xtrtol=7` (doc/notes/converter-simulation-tolerance.md). It is still over the 30 minutes and 180 CPU-minutes asked. The three block configurations gave SIGNOFF PASS. Its figures (extracted blocks, comparator from its schematic): conversion 1.32 LSB at tt and 3.5 at ss_cold, first_frame 0 to 1 LSB, offset sigma 2.11 mV, comparator_offset sigma 3.51 mV, test_threshold 0 to 0.005 LSB, power 7.44 uW, +6 dB dark 13 to 36, top_in_range 899 to 912, device_stress_v 1.92 to 2.23 V, junction_forward_v 0.25 to 0.30 V, the other rows as in the table above within one code. keelcolumn gave SIGNOFF FAIL on one item only: the row first_frame, pending until then, was met at every corner, so its pending row was removed; nothing else changed after that run. The testmode runs outside CI (`signoff sim signoff/keelcolumn.toml testmode`, extracted blocks) read 9 ones, not 10, in every test-mode frame above the threshold at tt and at ss_cold; the cause was not examined.
 ## Clock duty
 
 On the schematic design of commit 2115a1f, one run of the cds bench with a 45 % clock duty, `signoff sim signoff/keelcolumn.toml cds --corner tt --at duty=0.45`, converted all four frames to code 528: a shift of 0 LSB (design review R1). It is a record, not a CI row.
