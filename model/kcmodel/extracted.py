@@ -12,7 +12,7 @@ import sys
 from collections import defaultdict
 
 from .charge import GROUND, Network, Phase, run
-from .stack import FEMTO, GAINS, MIM_DW_UM, bridge_for, mim_farads, sampler_phases
+from .stack import FEMTO, GAINS, MIM_AREA_FF_PER_UM2, MIM_DW_UM, bridge_for, mim_farads, sampler_phases
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -35,8 +35,11 @@ def number(text):
     return value
 
 
-def capacitances(text, cell):
-    """{frozenset(net pair): [wiring farads, [MIM device farads]]} of one subcircuit."""
+def capacitances(text, cell, mim_scale=1.0):
+    """{frozenset(net pair): [wiring farads, [MIM device farads]]} of one subcircuit.
+
+    mim_scale multiplies the MIM devices, for a capacitor corner; the extracted wiring stays.
+    """
     lines = re.sub(r"\n\+", " ", text).splitlines()
     found = defaultdict(lambda: [0.0, []])
     inside = False
@@ -62,7 +65,7 @@ def capacitances(text, cell):
             if "w" not in sizes or "l" not in sizes:
                 raise ExtractionError(f"MIM device without w and l: {line}")
             if nets[0] != nets[1]:
-                found[frozenset(nets)][1].append(mim_farads(number(sizes["w"]), number(sizes["l"])))
+                found[frozenset(nets)][1].append(mim_scale * mim_farads(number(sizes["w"]), number(sizes["l"])))
     raise ExtractionError(f"no subcircuit {cell}")
 
 
@@ -80,8 +83,7 @@ def load(table, net, plates):
 
 def dac(text, mim_scale=1.0):
     """Extracted units, bridge and plate loads of kc_dac, in farads; mim_scale takes a capacitor corner."""
-    table = {pair: (wiring, [mim_scale * device for device in devices])
-             for pair, (wiring, devices) in capacitances(text, "kc_dac").items()}
+    table = capacitances(text, "kc_dac", mim_scale)
     msb_plates = {f"p{bit}" for bit in range(5, 10)}
     lsb_plates = {f"p{bit}" for bit in range(5)} | {"base"}
     msb = [between(table, "top", plate) for plate in sorted(msb_plates)]
@@ -117,7 +119,7 @@ def bridge_side(found):
 COMPARATOR_LOAD = 14e-15
 # the MIM area capacitance of each corner against its typical 2.0 fF/um2 (the kit's parameters_cap_high,
 # _nom and _low: 2.23, 2.00 and 1.78 fF/um2); the extracted wiring does not move with the corner
-MIM_SCALE = {"tt": 1.0, "ss_cold": 2.23 / 2.0, "ff_hot": 1.78 / 2.0}
+MIM_SCALE = {"tt": 1.0, "ss_cold": 2.23 / MIM_AREA_FF_PER_UM2, "ff_hot": 1.78 / MIM_AREA_FF_PER_UM2}
 PLATES = {"s1i": "s1i", "b1i": "b1i", "s2i": "s2i", "out": "t2i", "s1ii": "s1ii", "b1ii": "b1ii", "s2ii": "s2ii",
           "t2ii": "t2ii"}
 
@@ -128,7 +130,7 @@ def sampler_network(text, load, mim_scale=1.0):
     Every net that is not a plate is driven, and returned with the network. load is the
     comparator's input on the output plate; mim_scale takes a capacitor corner.
     """
-    table = capacitances(text, "kc_sampler")
+    table = capacitances(text, "kc_sampler", mim_scale)
     network, driven = Network(), set()
     for pair, (wiring, devices) in table.items():
         if len(pair) != 2:
@@ -137,7 +139,7 @@ def sampler_network(text, load, mim_scale=1.0):
         for net in (first, second):
             if net not in PLATES.values():
                 driven.add(net)
-        network.add(first, second, wiring + mim_scale * sum(devices))
+        network.add(first, second, wiring + sum(devices))
     missing = set(PLATES.values()) - {node for node in network.nodes}
     if missing:
         raise ExtractionError(f"the extracted sampler has no plate {sorted(missing)}")
