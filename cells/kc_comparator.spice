@@ -29,10 +29,10 @@ Xtailone tail_one tail_gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as
 Xtailtwo tail_two tail_gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 17 uA a pair at tt, keeps the inputs in weak inversion
 Xclampone tail_one tail_gate VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the tail at vssa whenever it is off, so the input channels cannot couple the dac to the stack
 Xclamptwo tail_two tail_gate VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the first clamp
-Xinpp first_x VPP tail_one VDDA sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 9 um2 for 2 mV sigma a device, W/L 36 for gm/Id near 16
-Xindacp first_y VDACP tail_one VDDA sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ matches the VPP device
-Xindacn first_x VDACN tail_two VDDA sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ matches the VPP device
-Xinnn first_y VNN tail_two VDDA sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ matches the VPP device
+Xinpp first_x VPP tail_one VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.75 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low vt, so the pair at 0.46 V starts as early as the pair at 0.04 V at ss_cold; 15 um2 keeps the offset sigma near 5.3 mV and the reset load near 24 fF
+Xindacp first_y VDACP tail_one VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.75 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches the VPP device
+Xindacn first_x VDACN tail_two VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.75 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches the VPP device
+Xinnn first_y VNN tail_two VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.75 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches the VPP device
 Xresetx first_x clear VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the first-stage node well inside the low half
 Xresety first_y clear VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the first-stage node well inside the low half
 

@@ -3,11 +3,11 @@
 
 # device sizes (um): width and length, as in cells/kc_sampler.spice
 array set size {
-    gp1 {4 0.15}     gp2 {4 0.15}    base1 {2 0.15}  base2 {2 0.15}
-    top2 {8 0.15}    joinn {4 0.15}  joinp {8 0.15}  mid {1 0.15}
-    six {1 0.15}
+    gp1 {4 0.15}     gp2 {4 0.15}    base1 {4 0.15}  base2 {2 0.15}
+    top2 {8 0.15}    joinn {4 0.15}  joinp {8 0.15}  mid {8 0.15}
+    six {4 0.15}
     inv_p {0.84 0.15}  inv_n {0.42 0.15}  on_p {0.42 4}  off_n {1 0.15}
-    onb_n {0.42 8}     offb_p {2 0.15}
+    onb_n {0.42 8}     offb_p {2 0.15}   fast_p {2 1}
 }
 set unit_side 15.66
 
@@ -241,17 +241,17 @@ set switches {
     xtop2i   pfet_01v8_hvt top2   -8  VDDA  S2I   G_TOP2B
     xjoinpi  pfet_01v8     joinp  -7  S1I   OUT   G_JOINB
     xgp1i    nfet_01v8     gp1    -6  VSSA  B1I   G_GP1
-    xbase1i  nfet_01v8     base1  -5  BASE  B1I   G_BASE1I
-    xmidi    nfet_01v8     mid    -4  S1I   S2I   G_MID
+    xbase1i  nfet_01v8_lvt base1  -5  BASE  B1I   G_BASE1I
+    xmidi    nfet_01v8_lvt mid    -4  S1I   S2I   G_MID
     xbase2i  nfet_01v8     base2  -3  BASE  S2I   G_BASE2
     xjoinni  nfet_01v8     joinn  -2  S1I   OUT   G_JOIN
     xgp2i    nfet_01v8     gp2    -1  VSSA  OUT   G_GP2
-    xsix     nfet_01v8     six     0  B1I   T2II  G_SIX
+    xsix     nfet_01v8_lvt six     0  B1I   T2II  G_SIX
     xgp2ii   nfet_01v8     gp2     1  T2II  VSSA  G_GP2
     xjoinnii nfet_01v8     joinn   2  T2II  S1II  G_JOIN
     xbase2ii nfet_01v8     base2   3  S2II  BASE  G_BASE2
-    xmidii   nfet_01v8     mid     4  S2II  S1II  G_MID
-    xbase1ii nfet_01v8     base1   5  B1II  BASE  G_BASE1II
+    xmidii   nfet_01v8_lvt mid     4  S2II  S1II  G_MID
+    xbase1ii nfet_01v8_lvt base1   5  B1II  BASE  G_BASE1II
     xgp1ii   nfet_01v8     gp1     6  B1II  VSSA  G_GP1
     xjoinpii pfet_01v8     joinp   7  T2II  S1II  G_JOINB
     xtop2ii  pfet_01v8_hvt top2    8  S2II  VDDA  G_TOP2B
@@ -337,19 +337,19 @@ proc output {x y1 y2 gate} {
 }
 
 # kc_sampler_gate: inverter, slow pull-up, fast pull-down
-proc gate_driver {prefix left gate} {
+proc gate_driver {prefix left gate {pull_up on_p}} {
     set ynt $::nmos_top
     set ypb $::pmos_bottom
     set xa [expr {$left + 1.6}]
     set xb [expr {$xa + 4.1}]
     set wip [lindex $::size(inv_p) 0]
     set win [lindex $::size(inv_n) 0]
-    set won [lindex $::size(on_p) 0]
+    set won [lindex $::size($pull_up) 0]
     set woff [lindex $::size(off_n) 0]
 
     device pfet_01v8 ${prefix}_inv_p inv_p $xa $ypb 0 viagt
     device nfet_01v8 ${prefix}_inv_n inv_n $xa [expr {$ynt - $win}] 1 viagb
-    device pfet_01v8 ${prefix}_on on_p $xb $ypb 0 viagt
+    device pfet_01v8 ${prefix}_on $pull_up $xb $ypb 0 viagt
     device nfet_01v8 ${prefix}_off off_n $xb [expr {$ynt - $woff}] 1 viagb
     gate_strap $xa
     gate_strap $xb
@@ -368,16 +368,21 @@ proc gate_driver {prefix left gate} {
     via1 $xb [expr {$ynt + 2.0}]
 
     # off drain across to the on drain
-    set xo [strip on_p $xb 1]
+    set xo [strip $pull_up $xb 1]
     set y1 [expr {$ynt - $woff / 2.0}]
     rect metal1 [expr {$xb + 0.105}] [expr {$y1 - 0.16}] [expr {$xo + 0.13}] [expr {$y1 + 0.16}]
     output $xo $y1 [expr {$ypb + $won / 2.0}] $gate
 
     supplies inv_p $xa $ypb p
-    supplies on_p $xb $ypb p
+    supplies $pull_up $xb $ypb p
     supplies inv_n $xa [expr {$ynt - $win}] n
     supplies off_n $xb [expr {$ynt - $woff}] n
     return $pin
+}
+
+# kc_sampler_gatefast: the same with a strong pull-up, for the stack switches
+proc gatefast_driver {prefix left gate} {
+    return [gate_driver $prefix $left $gate fast_p]
 }
 
 # kc_sampler_gateb: slow pull-down, fast pull-up
@@ -408,18 +413,19 @@ proc gateb_driver {prefix left gate} {
 set drivers(left) {
     xdtop2    gateb TOP2    G_TOP2B
     xdgp1     gate  GP1     G_GP1
-    xdbase1i  gate  BASE1I  G_BASE1I
-    xdmid     gate  MID     G_MID
+    xdbase1i  gatefast BASE1I  G_BASE1I
+    xdmid     gatefast MID     G_MID
     xdbase2   gate  BASE2   G_BASE2
 }
 set drivers(right) {
     xdjoin    gate  JOIN    G_JOIN
     xdjoinb   gateb JOIN    G_JOINB
     xdgp2     gate  GP2     G_GP2
-    xdsix     gate  SIX     G_SIX
-    xdbase1ii gate  BASE1II G_BASE1II
+    xdsix     gatefast SIX     G_SIX
+    xdbase1ii gatefast BASE1II G_BASE1II
 }
 set tile(gate) 9.0
+set tile(gatefast) 9.0
 set tile(gateb) 10.5
 set width 0
 foreach {name kind port gate} $drivers(left) {
