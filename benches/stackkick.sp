@@ -1,8 +1,8 @@
 keelcolumn stackkick: comparator kick on the 0 dB stack, five levels
 
-* DeltaV of each code from the convert bench's 0 dB transfer at tt, dark code 20 and 1960 codes a volt
+* DeltaV of each code from the convert bench's 0 dB transfer at tt, dark code 22 and 1982 codes a volt
 .param code=512
-.param deltav={(code-20)/1960}
+.param deltav={(code-22)/1982}
 .param t0=150n half=31.25n edge=0.1n
 .func bit(number, position) {floor(number/pow(2, position)) - 2*floor(number/pow(2, position+1))}
 .func word(number, position) {vddd*bit(number, position)}

@@ -119,7 +119,7 @@ xrstlow LOW RST VCM VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 xmca TOP MCA NA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small junction on the top plate
 xcma NA FAR sky130_fd_pr__cap_mim_m3_1 w=12.72 l=12.72 $ 331 fF: 0 dB against -6 dB stacking loss, from the gain bench on the extracted network
 xmcb TOP MCB NB VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the 0 dB switch
-xcmb NB FAR sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.27 pF: +6 dB against 0 dB stacking loss, from the gain bench on the extracted network
+xcmb NB FAR sky130_fd_pr__cap_mim_m3_1 w=29.55 l=29.55 $ 1.77 pF: +6 dB against 0 dB stacking loss, centred on the gain bench at the three corners on the extracted network
 xstepinvp STEPB STEP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
 xstepinvn STEPB STEP VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 xfarbase FAR STEP BASE VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.6 pF to move within a few ns of the 31 ns half cycle

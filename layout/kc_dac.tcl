@@ -8,7 +8,7 @@ set lsb_side 4
 set bridge_side 12.55
 set bridge_length 12.69
 set cma_side 12.72
-set cmb_side 25.0
+set cmb_side 29.55
 
 # transistor widths (um), as in cells/kc_dac.spice; each ground switch is as wide as
 # its reference switch, and every bit has the same inverter
@@ -50,10 +50,10 @@ set field_y0 27.1
 set lsb_column0 5
 set ring_columns 14
 set upper_columns 9
-set field_rows 13
+set field_rows 14
 set bridge_slot {1 1 3 4}
 set cma_slot {0 7 3 3}
-set cmb_slot {4 7 4 5}
+set cmb_slot {4 7 5 6}
 
 # channel between the blocks: TOP spine, then the match-capacitor nets
 set top_x 140.7
