@@ -192,6 +192,81 @@ set delay_ns = $&delay_ns
 set delay_rise_ns = $&delay_rise_ns
 set delay_fall_ns = $&delay_fall_ns
 
+* memory, threshold after a decision at +0.4 V and after one at -0.4 V
+* the first two decisions take the preset and the third a trial level, bisected
+* over 8 mV in ten runs. The input capacitance keeps about 2% of the preset step
+* from the nodes, so the trial drive is offset to centre the window on the
+* offset at the nodes, where the thresholds are read.
+set memory_failed = 0
+foreach preset 400m -400m
+  let centre = $preset + ($offset_mv*1m - $preset)/$divider
+  let low_trial = centre - 4m
+  let high_trial = centre + 4m
+  set low_trial = $&low_trial
+  set high_trial = $&high_trial
+  set low_seen = 0
+  set high_seen = 0
+  set node_low = 0
+  set node_high = 0
+  set preset_wrong = 0
+  set iteration = 0
+  while $iteration < 10
+    let trial = ($low_trial + $high_trial)/2
+    set trial = $&trial
+    alterparam lead=$preset
+    alterparam start=$trial
+    alterparam stop=$trial
+    alterparam finish=$trial
+    alterparam cycles=1
+    reset
+    tran 50p 175n
+
+    let half = vdd/2
+    let node = v(vpp) - v(vnn) - v(vdacp) + v(vdacn)
+    meas tran t_trial when v(clk)=$&half rise=3
+    let t_before = t_trial - 0.5n
+    let t_after = t_trial + 25n
+    meas tran node_trial find node at=$&t_before
+    meas tran out_preset find v(out) at=$&t_before
+    meas tran out_trial find v(out) at=$&t_after
+    if (out_preset gt half) ne ($preset gt 0)
+      set preset_wrong = 1
+    end
+    if out_trial gt half
+      set high_trial = $trial
+      set node_high = $&node_trial
+      set high_seen = 1
+    else
+      set low_trial = $trial
+      set node_low = $&node_trial
+      set low_seen = 1
+    end
+
+    let iteration = $iteration + 1
+    set iteration = $&iteration
+  end
+
+  if $low_seen eq 0 or $high_seen eq 0 or $preset_wrong eq 1
+    set memory_failed = 1
+    echo "memory search after $preset failed: low end seen $low_seen, high end seen $high_seen, preset decided wrongly $preset_wrong"
+  end
+  let threshold = ($node_low + $node_high)/2*1e3
+  let width = ($node_high - $node_low)*1e3
+  if $preset gt 0
+    set threshold_after_positive_mv = $&threshold
+    set width_after_positive = $&width
+  else
+    set threshold_after_negative_mv = $&threshold
+    set width_after_negative = $&width
+  end
+end
+let memory_mv = abs($threshold_after_positive_mv - $threshold_after_negative_mv)
+let width_positive = $width_after_positive
+let width_negative = $width_after_negative
+let memory_resolution_mv = (width_positive + width_negative + abs(width_positive - width_negative))/2
+set memory_mv = $&memory_mv
+set memory_resolution_mv = $&memory_resolution_mv
+
 * input capacitance of VPP in reset, after an evaluation
 * VDACP and VNN sit 10 mV above 0.25 V and VDACN 10 mV below, so every evaluation
 * decides the same way and the charge returned in both windows is the same.
@@ -284,6 +359,12 @@ echo "delay_fall_ns = $delay_fall_ns"
 echo "overdrive_rise_mv = $overdrive_rise_mv"
 echo "overdrive_fall_mv = $overdrive_fall_mv"
 echo "energy_pj = $energy_pj"
+if $memory_failed eq 0
+  echo "threshold_after_positive_mv = $threshold_after_positive_mv"
+  echo "threshold_after_negative_mv = $threshold_after_negative_mv"
+  echo "memory_mv = $memory_mv"
+  echo "memory_resolution_mv = $memory_resolution_mv"
+end
 print cl_reset_ff
 echo "cl_0v_ff = $cl_0v_ff"
 echo "cl_250mv_ff = $cl_250mv_ff"

@@ -46,6 +46,18 @@ Xcrossny latch_y latch_x foot_y VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 
 Xfootx foot_x first_x VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um2 puts 0.3 mV at the input, and its gate is half the load that sets the noise
 Xfooty foot_y first_y VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um2 puts 0.3 mV at the input, and its gate is half the load that sets the noise
 
+* foot equalizer
+* the feet are joined while CLK is low, so the next decision starts from equal
+* feet whichever side won the last one. They are not pulled to vdda, because a
+* foot at vdda leaves its cross-coupled nmos off when CLK rises, and the gate of
+* its foot device then lifts it about 0.5 V above vdda.
+Xequalizep1 equalize CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+Xequalizen1 equalize CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+Xequalizep2 equalize_bar equalize VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter, so both gates of the pass pair switch together
+Xequalizen2 equalize_bar equalize VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter, so both gates of the pass pair switch together
+Xjoinn foot_x equalize foot_y VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, conducts while the winning foot is still near vssa
+Xjoinp foot_x equalize_bar foot_y VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, conducts once both feet have risen toward vdda
+
 * detectors
 * a weak pmos moves the trip point down to about 0.7 V, so a latch that hangs
 * near mid supply does not reach the output latch.

@@ -16,11 +16,13 @@ kc_comparator is a four-input double-tail dynamic comparator with PMOS input pai
 
 ## Operation
 
-While CLK is low, clear holds first_x and first_y at VSSA, weak devices precharge the latch nodes to VDDA and both tails are off. Only leakage flows. The NOR output latch keeps the last decision.
+While CLK is low, clear holds first_x and first_y at VSSA, weak devices precharge the latch nodes to VDDA, a pass pair joins the two latch feet (foot_x and foot_y, the sources of the cross-coupled nmos) and both tails are off. Only leakage flows. The NOR output latch keeps the last decision.
 
 When CLK rises, clear and tail_gate both fall a gate delay later, and each pair's tail starts to charge its first-stage nodes. The node fed by less current lags, because the PMOS inputs with the higher gate voltages conduct less. The leading node turns on its foot first and the latch pulls that side down. A detector whose trip point sits near 0.7 V flags the low side, the output latch takes the decision, and undecided falls. That stops both tails within 0.2 ns, so the inputs never reach full inversion and the first stage draws no more charge in that evaluation. Each tail also has a clamp to VSSA that closes whenever the tail is off. The clamp pulls the input channels away within the evaluation half cycle, so their charge returns to the inputs before CLK falls and before the sampling network moves, and it keeps the inputs off while the comparator rests. A resting tail that floats at 85 C keeps the inputs inverted, and their channels then couple each DAC top plate to its stack node (doc/notes/converter-hot-corner.md).
 
 When CLK falls, clear rises only after tail_gate is high, so the reset switches never carry tail current. The precharge devices are weak because a foot may still be on for a moment after the edge.
+
+A decision leaves the winning foot at VSSA and the losing foot some way below its starting level, and while CLK is low only subthreshold current through the cross-coupled nmos lifts them, so they do not meet. Left apart, the feet began the next evaluation 177 to 228 mV apart in a scratch run on the testbench's sources, and the next threshold moved by 1.4 to 2.5 mV in favour of the last decision. The pass pair joins them for the whole low half, and they rise together to about VDDA less an nmos threshold (0.96, 1.22 and 1.50 V at ss_cold, tt and ff_hot before the next edge). Its gates come from two inverters on CLK, so the nmos and the pmos switch together. The feet are not pulled to VDDA instead. A foot at VDDA leaves its cross-coupled nmos off when CLK rises, so it floats alone, and in a scratch run the gate of its foot device lifted it 0.47 to 0.56 V above VDDA, which forward-biases the drain junction of the pull-up pmos.
 
 ## Sizes
 
@@ -33,7 +35,8 @@ When CLK falls, clear rises only after tail_gate is high, so the reset switches 
 | two precharge devices | 0.42/1 | weak, see above |
 | cross-coupled pairs | 1/0.15 | regeneration in about 0.3 ns at tt |
 | detectors | n 1/0.15, p 0.42/0.5 | low trip point |
-| gates and output latch | 0.42 to 2 | minimum or near it |
+| pass pair between the feet | n 0.42/0.15, p 0.42/0.15 | minimum, the nmos conducts while the winning foot is near VSSA, the pmos once both feet have risen |
+| gates, output latch and the pass pair's two inverters | 0.42 to 2 | minimum or near it |
 
 pfet_01v8 has a high threshold. At tt it needs a source-gate voltage of about 1.16 V to carry 1 uA a square (W/L 6, bulk at the source). A pair whose gates sit at 0.5 V at ss_cold with 1.62 V is therefore close to off. In the bit cycles VPP + VNN and VDACP + VDACN are both VREF, so when pair one is at 0.5 V pair two is at 0 V and carries the decision. The range-check extremes were run in a scratch transient with 1 kohm sources at tt, ss_cold and ff_hot. All seven cases decided correctly, among them VPP = 0.75 V with VNN = -0.25 V against a DAC at mid scale, and VPP = -0.05 V with VNN = 0.55 V.
 
@@ -43,38 +46,46 @@ The offset is the differential input at the comparator's own nodes, v(vpp) − v
 
 benches/comparator_offset.sp holds only this search, with stages of 8 mV a cycle from −32 to +32 mV, 1 mV and 0.1 mV, and row comparator_offset takes its 20 fixed-seed samples at tt from it. It prints no offset unless its last stage ends high after exactly one output edge. benches/comparator.sp keeps its coarse ramp of 2 mV a cycle, which also gives the divider and the energy, and follows it with stages of 0.5 and 0.1 mV a cycle. Both decks hold the same instances in the same order and the seed is the sample number, so a sample draws the same mismatch in both.
 
-| sample at tt | testbench, 48-cycle fine ramp (mV) | comparator_offset.sp (mV) |
+| sample at tt | testbench (mV) | comparator_offset.sp (mV) |
 |---|---|---|
-| 1 | −0.157 | −0.206 |
-| 2 | −6.987 | −6.964 |
-| 3 | 7.023 | 6.954 |
-| 4 | 1.602 | 1.656 |
+| 1 | −0.529 | −0.498 |
+| 2 | −7.184 | −7.159 |
+| 3 | 6.612 | 6.661 |
+| 4 | 1.720 | 1.657 |
 
-The two agree within the resolution. Over 20 samples the search read a sigma of 3.51 mV. A run of it takes about 24 s of CPU at tt on one thread, against 71 s for the testbench with its 48-cycle fine ramp and 56 s with its stages.
+The two agree within the resolution. The testbench column comes from `signoff sim signoff/keelcolumn.toml comparator --corner tt --samples 4 -j 2` and the other from `signoff sim signoff/keelcolumn.toml comparator_offset --corner tt --samples 20 -j 2`, which read a sigma of 3.44 mV over its 20 samples. A run of the search takes about 19 s of CPU at tt on one thread, and one of the testbench about 66 s.
+
+## Memory measurement
+
+The testbench also reads the threshold of a decision that follows one at +0.4 V and of one that follows one at −0.4 V (differential, at the sources). Each run holds the preset through the first two clock edges and a trial level from the third, and the trial level is bisected over 8 mV in ten runs for each preset. The floating sources keep about 2 % of the preset step from the nodes, so the trial drive is offset to centre the window on the nodes' offset. Both thresholds are node inputs, as the offset is, halfway between the highest trial that gave 0 and the lowest that gave 1. The resolution is the width of that bracket, 0.0076 mV at the nodes, and is printed as memory_resolution_mv. memory_mv is the difference of the two thresholds. The bench prints no memory_mv unless both presets decided correctly and both ends of each bracket were seen.
 
 ## Results
 
-The figures come from the schematic with the testbench's floating sources (0.5 pF stacks, 0.65 pF plates), run by `signoff sim signoff/keelcolumn.toml comparator --corner tt,ss_cold,ff_hot --samples 0` on the cell with its tail clamps and the sign-off's simulator options (reltol 1e-4, Gear integration). The offset sigma comes from the CI sign-off run named in the README (row comparator_offset, 20 fixed-seed samples at tt, then read from the testbench).
+The figures come from the schematic with the testbench's floating sources (0.5 pF stacks, 0.65 pF plates) and the sign-off's simulator options (reltol 1e-4, Gear integration), run by `signoff sim signoff/keelcolumn.toml comparator --corner tt,ss_cold,ff_hot --samples 0 -j 2`. The offset sigma comes from `signoff sim signoff/keelcolumn.toml comparator_offset --corner tt --samples 20 -j 2`.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| offset_mv, nominal | −0.004 | −0.006 | −0.007 |
-| offset sigma over 20 samples (mV) | 3.52 | | |
-| resolution_mv (earlier ramps, 0.05 mV a cycle) | 0.049 | 0.049 | 0.049 |
-| delay_ns, 0.1 mV either way | 4.23 | 7.98 | 2.82 |
-| energy_pj a decision (at the corner supply) | 0.43 | 0.35 | 0.53 |
+| offset_mv, nominal | −0.040 | 0.010 | −0.004 |
+| offset sigma over 20 samples (mV) | 3.44 | | |
+| resolution_mv | 0.098 | 0.098 | 0.098 |
+| threshold_after_positive_mv | 0.0004 | 0.0095 | −0.0003 |
+| threshold_after_negative_mv | −0.0033 | −0.0040 | −0.0004 |
+| memory_mv (row limit 0.1) | 0.0037 | 0.0135 | 0.0001 |
+| memory_resolution_mv | 0.0076 | 0.0076 | 0.0076 |
+| delay_ns, 0.1 mV either way | 4.23 | 8.00 | 2.83 |
+| energy_pj a decision (at the corner supply) | 0.449 | 0.364 | 0.569 |
 | cl_reset_ff (largest of the three levels) | 13.6 | 14.7 | 12.8 |
 | cl_0v_ff, cl_250mv_ff, cl_500mv_ff | 12.3, 12.9, 13.6 | 13.0, 13.7, 14.7 | 11.8, 12.2, 12.8 |
-| idle_current_na | 0.85 | 0.05 | 126 |
-| out_toggles in the last fine ramp | 1 | 1 | 1 |
+| idle_current_na | 1.10 | 0.05 | 111 |
+| out_toggles in the last fine stage | 1 | 1 | 1 |
 
-The testbench's ramps were later shortened to 2 mV a cycle over 32 cycles and 0.1 mV a cycle over 48 cycles, which halves its CPU time in the sign-off. A run of the shortened bench at the three corners (`signoff sim signoff/keelcolumn.toml comparator --corner tt,ss_cold,ff_hot --samples 0`) read a nominal offset of 0.040, −0.054 and 0.037 mV with a resolution of 0.098 mV, and the same cl_reset_ff as the table (13.6, 14.7 and 12.8 fF). With the staged fine search in place of the 48-cycle ramp, the same command read −0.042, 0.010 and −0.001 mV at a resolution of 0.098 mV, a delay of 4.22, 8.00 and 2.82 ns, and the same energy and capacitances. With the clamps the capacitance after an evaluation equals the capacitance with the clock held low. From the kit's coefficient the four inputs alone give 3.90 mV of offset sigma. The idle current at ff_hot is the leakage of the clamped tails and the latch at 85 C.
+The same testbench on the cell without the pass pair read a memory of 4.29 mV at tt and 2.78 mV at ss_cold (`signoff sim signoff/keelcolumn.toml comparator --corner tt,ss_cold --samples 0 -j 2`), with thresholds of −2.15 and +2.15 mV and of −1.39 and +1.39 mV, and 5.03 mV at ff_hot from a scratch configuration that held that cell. The pass pair adds 4 to 6 % to the energy (0.430, 0.350 and 0.537 pJ without it), moves the delay by less than 0.02 ns and leaves the input capacitance unchanged. Four mismatch samples at tt (`signoff sim signoff/keelcolumn.toml comparator --corner tt --samples 4 -j 2`) read a memory of 0.012, 0.003, 0.014 and 0.0002 mV. With the clamps the capacitance after an evaluation equals the capacitance with the clock held low. From the kit's coefficient the four inputs alone give 3.90 mV of offset sigma. The idle current at ff_hot is the leakage of the clamped tails and the latch at 85 C.
 
 In the converter, the sum of the sampled pair lies some 6 to 9 mV below the sum of the DAC pair. A scratch ramp with that split moved the threshold by +3.1 mV with the pairs at 0.03 and 0.47 V and by −3.1 mV the other way round, and not at all at mid scale, which acts mostly as a gain error. The convert bench's fit error stayed below 0.9 LSB at every corner.
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the input-referred noise is an estimate from .noise. A scratch deck holds CLK high and tail_gate low, biases both first-stage nodes at 0.5 V through 1 GH inductors with the inputs at 0.25 V, and reads the noise at v(first_x, first_y) referred to VPP. The first stage integrates its noise current for a time T, so the density is weighted by sinc^2(pi f T) and integrated from 1 kHz to 100 GHz. T is the time from CLK rising to first_x crossing 0.5 V in a transient with a 0.1 mV input. The latch's own noise, divided by the first-stage gain of about 7, is left out. These estimates were made before the tail clamps were added.
+ngspice has no periodic noise analysis, so the input-referred noise is an estimate from .noise. A scratch deck holds CLK high and tail_gate low, biases both first-stage nodes at 0.5 V through 1 GH inductors with the inputs at 0.25 V, and reads the noise at v(first_x, first_y) referred to VPP. The first stage integrates its noise current for a time T, so the density is weighted by sinc^2(pi f T) and integrated from 1 kHz to 100 GHz. T is the time from CLK rising to first_x crossing 0.5 V in a transient with a 0.1 mV input. The latch's own noise, divided by the first-stage gain of about 7, is left out. These estimates were made before the tail clamps and the pass pair were added.
 
 | corner | white density | T | noise estimate |
 |---|---|---|---|
@@ -88,4 +99,4 @@ The kickback that each pair's channel charge puts on its sources cancels when bo
 
 ## Not covered
 
-The cell is a schematic with no wire loads. Noise is the estimate above and not a transient result, and was not repeated with the tail clamps. Mismatch was run at tt only. The range-check extremes, the kickback sweeps and the input levels between 0 and 0.5 V other than the capacitance steps were run in scratch decks, not in the testbench. The shortened bench was run outside CI at the corner crossings (`signoff sim crossings/keelcolumn-crossings.toml comparator --corner ss_hot_low,ff_cold_low`): at ss, 85 C, 1.62 V with low R and C the delay was 6.51 ns, cl_reset_ff 14.0 fF and the energy 0.37 pJ a decision; at ff, −20 C, 1.62 V with high R and C 5.93 ns, 14.6 fF and 0.33 pJ, with one output toggle in the fine ramp at both.
+The cell is a schematic with no wire loads. Noise is the estimate above and not a transient result, and was not repeated with the tail clamps. The memory was first seen in the converter's test-mode frames, which were not rerun with the pass pair. The feet's highest voltages with the pass pair (1.47, 1.89 and 2.31 V at ss_cold, tt and ff_hot, against 1.58, 2.02 and 2.46 V without it) come from a scratch transient of decisions at ±0.4 V, not from the stress bench. Mismatch was run at tt only. The range-check extremes, the kickback sweeps and the input levels between 0 and 0.5 V other than the capacitance steps were run in scratch decks, not in the testbench. The testbench was run outside CI at the corner crossings (`signoff sim crossings/keelcolumn-crossings.toml comparator --corner ss_hot_low,ff_cold_low --samples 0 -j 2`). At ss, 85 C, 1.62 V with low R and C the delay was 6.53 ns, cl_reset_ff 14.0 fF, the energy 0.38 pJ a decision and the memory 0.006 mV. At ff, −20 C, 1.62 V with high R and C they were 5.93 ns, 14.6 fF, 0.35 pJ and 0.008 mV. Both ended the fine stage with one output toggle.
