@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the specification and the plan and working concrete cases through them. Findings R1 to R9 came from the first review, S1 and S2 from a second reading of the plan. No circuit was simulated in either review. Findings R10 to R17 came from a review of the landed converter, which ran it on the schematic and ran the DAC's capacitor arrays alone over mismatch. Status gives what has been run so far, and the sign-off run recorded in the README gives every figure at every corner.
+The plan was reviewed before design work by reading the specification and the plan and working concrete cases through them. Findings R1 to R9 came from the first review, S1 and S2 from a second reading of the plan. No circuit was simulated in either review. Findings R10 to R17 came from a review of the landed converter, which ran it on the schematic and ran the DAC's capacitor arrays alone over mismatch. Findings R18 to R23 came from a review of the converter with the drawn sampler, boosters and DAC, which ran it on the extracted network with one-frame decks and a switched comparator testbench. Status gives what has been run so far, and the sign-off run recorded in the README gives every figure at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,39 @@ The plan was reviewed before design work by reading the specification and the pl
      - MSB units of 11 x 11 um (124 um², 0.25 % sigma), LSB units kept at 4 x 4 um, bridge, switches and gain-match capacitors resized with them (doc/design.md, section "DAC units").
      - model/kcmodel/mismatch.py over 400 fixed-seed columns; the model's 1000-column row
      - every one of 400 fixed-seed columns within 1 LSB; the 1000-column model row is not built yet (pending)
+   * - R18
+     - The 0 dB transfer bows at ss_cold on the extracted network (3.5 LSB). The N side's input plates stack at 0.52 to 0.74 V, where the 1/0.15 mid nfet is near threshold, so VNN shows the comparator far less capacitance than VPP within an evaluation and the kick leaves a code-dependent step on it.
+     - misses conversion at ss_cold
+     - Stack switches of low threshold (mid 8/0.15, base1 and six 4/0.15) with a fast gate driver, the same on both sides. A second term was found on the way: the stacked pair's common mode lies 8 to 21 mV above the DAC pair's, and with pfet_01v8 inputs the pair at the lower common mode dominated the decision, so the threshold followed that difference along a curve. The comparator's inputs are now pfet_01v8_lvt 20/0.75 (doc/notes/converter-threshold-bend.md).
+     - conversion at every corner on the extracted network; own row stack_kick (benches/stackkick.sp: spread of the VNN step at one code less the VPP step at the mirrored code, over five levels, limit 0.49 mV for a 0.5 LSB bend)
+     - conversion met at every corner (1.00, 0.82 and 0.64 LSB at tt, ss_cold and ff_hot in `signoff sim` runs of the final design); stack_kick met (0.44, 0.41 and 0.09 mV), against 2.84, 17.90 and 1.65 mV on the earlier sampler
+   * - R19
+     - The range check at about −420 mV discharges only the winning latch foot, and the feet stay apart while CLK is low, so the next decision's threshold moves 0.9 to 2.0 mV towards the last one. Test-mode frames near the threshold counted 0 or 9.
+     - a tester reads 1 to 2 LSB high; a code-dependent error at the MSB
+     - A pass pair joins the two feet for the whole low half (doc/notes/comparator-memory.md).
+     - own row comparator_memory: threshold after a decision at +0.4 V against one after −0.4 V, comparator testbench, limit 0.1 mV; test-mode counts above the threshold in the testmode bench
+     - comparator_memory met at every corner (0.001 to 0.005 mV, against 2.78 to 5.03 mV before); test-mode counts are recorded in the README from the CI run
+   * - R20
+     - +6 dB gain error of +3.81 % at ss_cold, with a spread of 5.5 % over the corners, more than the 2.5 % row allows by centring. The comparator's threshold followed the frame's levels at +6 dB.
+     - misses gain_plus6 at the worst corner
+     - The repairs of R18, then the +6 dB match capacitor resized to 1.77 pF (29.55 um square, in a larger slot of kc_dac) so that the three corners lie within the row. The stacking equations miss the switch junctions, the comparator's load and kick and the tracking loss (doc/design.md, section Gain match).
+     - gain_plus6 at every corner
+     - met at every corner: +0.34, +2.37 and −2.14 % at tt, ss_cold and ff_hot (signed); the spread over the corners is still 4.5 %, because the match capacitor is MIM and the stack's parasitics are mostly wiring, so the margin at ss_cold and ff_hot is small (doc/notes/converter-gain-centring.md)
+   * - R21
+     - Codes move by about one code with the time-step control, and first_frame went from missed to met on that setting alone.
+     - a one-code row judged by a bench whose resolution is about one code
+     - The frame benches take their largest step as a parameter, and a configuration outside signoff/ (records/resolution.toml, `make resolution`) runs convert and cds at tt and ss_cold at the CI step and four times finer.
+     - the record in the README
+     - recorded in the README (section Simulation resolution)
+   * - R22
+     - At ff_hot the device-stress misses are levels held for tens of nanoseconds, not edge transients: the over-range share level below VSSA, driver gates past the rails, a plate below VSSA after the booster opens.
+     - reliability
+     - For after the specification stands: over-range share levels above VSSA, driver keepers, booster plates re-grounded.
+     - device_stress_v, junction_forward_v
+     - pending with their attempts; not addressed in this step, and the stress bench was rerun on the repaired converter (README)
+   * - R23
+     - CI of one commit took 40 min and 288 CPU-minutes on one machine and 13 min and 88 CPU-minutes on another; a 2-core machine of the slower kind would need about 144 minutes.
+     - a landing can be refused on a smaller machine
+     - Fewer frames where the project's own rows allow: a one-frame offset bench, a three-level CDS mismatch bench, a test-mode search without side-by-side frames.
+     - wall and CPU time of the final CI run, recorded in the README
+     - recorded in the README (section Time)

@@ -116,7 +116,8 @@ def bridge_side(found):
     return math.sqrt(device / FEMTO / 2.0) - MIM_DW_UM
 
 
-COMPARATOR_LOAD = 14e-15
+# the comparator's reset load at tt with its low-threshold inputs (comparator bench, cl_reset_ff)
+COMPARATOR_LOAD = 22e-15
 # the MIM area capacitance of each corner against its typical 2.0 fF/um2 (the kit's parameters_cap_high,
 # _nom and _low: 2.23, 2.00 and 1.78 fF/um2); the extracted wiring does not move with the corner
 MIM_SCALE = {"tt": 1.0, "ss_cold": 2.23 / MIM_AREA_FF_PER_UM2, "ff_hot": 1.78 / MIM_AREA_FF_PER_UM2}

@@ -1,6 +1,6 @@
 # kc_comparator
 
-kc_comparator is a four-input double-tail dynamic comparator with PMOS input pairs, after the four-input comparator in "Low-Power Single-Ended SAR ADC Using Symmetrical DAC Switching for Image Sensors With Passive CDS and PGA Technique" (section III.C). Pair one compares VPP with VDACP and pair two compares VDACN with VNN. The VPP and VDACN devices drive first_x and the VDACP and VNN devices drive first_y, so the pairs sum their currents and OUT is 1 when (VPP - VNN) > (VDACP - VDACN). The cell is in cells/kc_comparator.spice, its testbench in benches/comparator.sp and the offset search alone in benches/comparator_offset.sp.
+kc_comparator is a four-input double-tail dynamic comparator with low-threshold PMOS input pairs, after the four-input comparator in "Low-Power Single-Ended SAR ADC Using Symmetrical DAC Switching for Image Sensors With Passive CDS and PGA Technique" (section III.C). Pair one compares VPP with VDACP and pair two compares VDACN with VNN. The VPP and VDACN devices drive first_x and the VDACP and VNN devices drive first_y, so the pairs sum their currents and OUT is 1 when (VPP - VNN) > (VDACP - VDACN). The cell is in cells/kc_comparator.spice, its testbench in benches/comparator.sp and the offset search alone in benches/comparator_offset.sp.
 
 ## Ports
 
@@ -28,7 +28,7 @@ A decision leaves the winning foot at VSSA and the losing foot some way below it
 
 | devices | W/L (um) | reason |
 |---|---|---|
-| four inputs, pfet_01v8 | 18/0.5 | 9 um2 for 1.95 mV sigma a device (5.856 mV um), W/L 36 for gm/Id near 16 at tt |
+| four inputs, pfet_01v8_lvt | 20/0.75 | low threshold, so that both pairs start together at ss_cold (see Common mode); 15 um2 for an offset sigma near 5.5 mV with the kit's 13.9 mV um and a reset load near 24 fF |
 | two tails | 1/1 | about 17 uA a pair at tt, so the inputs stay in weak inversion |
 | two feet | 2/1 | 0.3 mV at the input each, and the gate load that sets the noise |
 | two reset switches | 1/0.15 | empty the first-stage nodes early in the low half |
@@ -38,7 +38,11 @@ A decision leaves the winning foot at VSSA and the losing foot some way below it
 | pass pair between the feet | n 0.42/0.15, p 0.42/0.15 | minimum, the nmos conducts while the winning foot is near VSSA, the pmos once both feet have risen |
 | gates, output latch and the pass pair's two inverters | 0.42 to 2 | minimum or near it |
 
-pfet_01v8 has a high threshold. At tt it needs a source-gate voltage of about 1.16 V to carry 1 uA a square (W/L 6, bulk at the source). A pair whose gates sit at 0.5 V at ss_cold with 1.62 V is therefore close to off. In the bit cycles VPP + VNN and VDACP + VDACN are both VREF, so when pair one is at 0.5 V pair two is at 0 V and carries the decision. The range-check extremes were run in a scratch transient with 1 kohm sources at tt, ss_cold and ff_hot. All seven cases decided correctly, among them VPP = 0.75 V with VNN = -0.25 V against a DAC at mid scale, and VPP = -0.05 V with VNN = 0.55 V.
+The inputs were pfet_01v8 of 18/0.5 um until the converter showed the common-mode term below. pfet_01v8 has a high threshold: at tt it needs a source-gate voltage of about 1.16 V to carry 1 uA a square, so a pair whose gates sit at 0.46 V at ss_cold with 1.62 V starts conducting only when its tail has risen 0.4 V further than the tail of a pair at 0.04 V. In the bit cycles VPP + VNN and VDACP + VDACN both lie near VREF, so when pair one is at 0.5 V pair two is near 0 V and carries the decision. The range-check extremes were run with the earlier inputs in a scratch transient with 1 kohm sources at tt, ss_cold and ff_hot. All seven cases decided correctly, among them VPP = 0.75 V with VNN = -0.25 V against a DAC at mid scale, and VPP = -0.05 V with VNN = 0.55 V. With the low-threshold inputs the range check is covered by the converter's ends bench (over-range and top-of-range frames at every corner).
+
+## Common mode
+
+The stacked pair and the DAC pair do not share a common mode. VDACP + VDACN is VREF, since both tops reset to VCM and move in opposite directions, while VPP + VNN exceeds it by 8 to 21 mV at ss_cold on the extracted network, because the floating plates' parasitic capacitance carries charge sampled at VRST and VDDA − VSIG onto both sides with the same sign. At the threshold pair one then sees +Δs/2 and pair two −Δs/2, with Δs the difference of the two sums, and the comparator weighs the pairs by their transconductance. With pfet_01v8 inputs the low pair dominated the early integration, so the threshold moved by about −Δs at low codes and +Δs at high codes along a curve, from −18 to +12 mV over the 0 dB range at ss_cold, and the converter's fit error read 2.4 LSB. With the low-threshold inputs the two pairs start together and the error reads 0.8 LSB at ss_cold (doc/notes/converter-threshold-bend.md). The kick alone does not cause the bend: halving the area of the earlier inputs halved the kick steps and left the threshold almost where it was.
 
 ## Offset measurement
 
@@ -46,14 +50,14 @@ The offset is the differential input at the comparator's own nodes, v(vpp) − v
 
 benches/comparator_offset.sp holds only this search, with stages of 8 mV a cycle from −32 to +32 mV, 1 mV and 0.1 mV, and row comparator_offset takes its 20 fixed-seed samples at tt from it. It prints no offset unless its last stage ends high after exactly one output edge. benches/comparator.sp keeps its coarse ramp of 2 mV a cycle, which also gives the divider and the energy, and follows it with stages of 0.5 and 0.1 mV a cycle. Both decks hold the same instances in the same order and the seed is the sample number, so a sample draws the same mismatch in both.
 
-| sample at tt | testbench (mV) | comparator_offset.sp (mV) |
+| sample at tt, earlier 18/0.5 pfet_01v8 inputs | testbench (mV) | comparator_offset.sp (mV) |
 |---|---|---|
 | 1 | −0.529 | −0.498 |
 | 2 | −7.184 | −7.159 |
 | 3 | 6.612 | 6.661 |
 | 4 | 1.720 | 1.657 |
 
-The two agree within the resolution. The testbench column comes from `signoff sim signoff/keelcolumn.toml comparator --corner tt --samples 4 -j 2` and the other from `signoff sim signoff/keelcolumn.toml comparator_offset --corner tt --samples 20 -j 2`, which read a sigma of 3.44 mV over its 20 samples. A run of the search takes about 19 s of CPU at tt on one thread, and one of the testbench about 66 s.
+The two agree within the resolution. The testbench column comes from `signoff sim signoff/keelcolumn.toml comparator --corner tt --samples 4 -j 2` and the other from `signoff sim signoff/keelcolumn.toml comparator_offset --corner tt --samples 20 -j 2`, which read a sigma of 3.44 mV over its 20 samples with those inputs. A run of the search takes about 19 s of CPU at tt on one thread, and one of the testbench about 66 s.
 
 ## Memory measurement
 
@@ -61,31 +65,31 @@ The testbench also reads the threshold of a decision that follows one at +0.4 V 
 
 ## Results
 
-The figures come from the schematic with the testbench's floating sources (0.5 pF stacks, 0.65 pF plates) and the sign-off's simulator options (reltol 1e-4, Gear integration), run by `signoff sim signoff/keelcolumn.toml comparator --corner tt,ss_cold,ff_hot --samples 0 -j 2`. The offset sigma comes from `signoff sim signoff/keelcolumn.toml comparator_offset --corner tt --samples 20 -j 2`.
+The figures come from the schematic with the testbench's floating sources (0.5 pF stacks, 0.65 pF plates) and the sign-off's simulator options (reltol 1e-4, Gear integration), run by `signoff sim signoff/keelcolumn.toml comparator --corner tt,ss_cold,ff_hot --samples 0 -j 3` on the cell with the low-threshold inputs and the pass pair. The offset sigma comes from `signoff sim signoff/keelcolumn.toml comparator_offset --corner tt --samples 20 -j 3`.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| offset_mv, nominal | −0.040 | 0.010 | −0.004 |
-| offset sigma over 20 samples (mV) | 3.44 | | |
-| resolution_mv | 0.098 | 0.098 | 0.098 |
-| threshold_after_positive_mv | 0.0004 | 0.0095 | −0.0003 |
-| threshold_after_negative_mv | −0.0033 | −0.0040 | −0.0004 |
-| memory_mv (row limit 0.1) | 0.0037 | 0.0135 | 0.0001 |
-| memory_resolution_mv | 0.0076 | 0.0076 | 0.0076 |
-| delay_ns, 0.1 mV either way | 4.23 | 8.00 | 2.83 |
-| energy_pj a decision (at the corner supply) | 0.449 | 0.364 | 0.569 |
-| cl_reset_ff (largest of the three levels) | 13.6 | 14.7 | 12.8 |
-| cl_0v_ff, cl_250mv_ff, cl_500mv_ff | 12.3, 12.9, 13.6 | 13.0, 13.7, 14.7 | 11.8, 12.2, 12.8 |
-| idle_current_na | 1.10 | 0.05 | 111 |
+| offset_mv, nominal | −0.033 | −0.020 | 0.040 |
+| offset sigma over 20 samples (mV, row limit 5.9) | 5.46 | | |
+| resolution_mv | 0.096 | 0.096 | 0.097 |
+| threshold_after_positive_mv | 0.0008 | 0.0037 | −0.0050 |
+| threshold_after_negative_mv | −0.0003 | 0.0012 | −0.0002 |
+| memory_mv (row limit 0.1) | 0.0011 | 0.0024 | 0.0048 |
+| memory_resolution_mv | 0.0076 | 0.0075 | 0.0075 |
+| delay_ns, 0.1 mV either way | 3.07 | 5.32 | 2.42 |
+| energy_pj a decision (at the corner supply) | 0.398 | 0.321 | 0.543 |
+| cl_reset_ff (largest of the three levels, row limit 25) | 22.2 | 24.1 | 20.7 |
+| cl_0v_ff, cl_250mv_ff, cl_500mv_ff | 20.2, 21.1, 22.2 | 21.5, 22.7, 24.1 | 19.1, 19.8, 20.7 |
+| idle_current_na | 0.78 | 0.05 | 111 |
 | out_toggles in the last fine stage | 1 | 1 | 1 |
 
-The same testbench on the cell without the pass pair read a memory of 4.29 mV at tt and 2.78 mV at ss_cold (`signoff sim signoff/keelcolumn.toml comparator --corner tt,ss_cold --samples 0 -j 2`), with thresholds of −2.15 and +2.15 mV and of −1.39 and +1.39 mV, and 5.03 mV at ff_hot from a scratch configuration that held that cell. The pass pair adds 4 to 6 % to the energy (0.430, 0.350 and 0.537 pJ without it), moves the delay by less than 0.02 ns and leaves the input capacitance unchanged. Four mismatch samples at tt (`signoff sim signoff/keelcolumn.toml comparator --corner tt --samples 4 -j 2`) read a memory of 0.012, 0.003, 0.014 and 0.0002 mV. With the clamps the capacitance after an evaluation equals the capacitance with the clock held low. From the kit's coefficient the four inputs alone give 3.90 mV of offset sigma. The idle current at ff_hot is the leakage of the clamped tails and the latch at 85 C.
+With the earlier 18/0.5 pfet_01v8 inputs and the pass pair the same command read an offset sigma of 3.44 mV, a delay of 4.23, 8.00 and 2.83 ns, 0.449, 0.364 and 0.569 pJ a decision and a reset load of 13.6, 14.7 and 12.8 fF. The low-threshold inputs trade offset and load for a threshold that no longer follows the common mode of the stack (section Common mode), and the offset stays within its row.
 
-In the converter, the sum of the sampled pair lies some 6 to 9 mV below the sum of the DAC pair. A scratch ramp with that split moved the threshold by +3.1 mV with the pairs at 0.03 and 0.47 V and by −3.1 mV the other way round, and not at all at mid scale, which acts mostly as a gain error. The convert bench's fit error stayed below 0.9 LSB at every corner.
+The same testbench on the cell without the pass pair (earlier inputs) read a memory of 4.29 mV at tt and 2.78 mV at ss_cold (`signoff sim signoff/keelcolumn.toml comparator --corner tt,ss_cold --samples 0 -j 2`), with thresholds of −2.15 and +2.15 mV and of −1.39 and +1.39 mV, and 5.03 mV at ff_hot from a scratch configuration that held that cell. The pass pair added 4 to 6 % to the energy (0.430, 0.350 and 0.537 pJ without it), moved the delay by less than 0.02 ns and left the input capacitance unchanged. Four mismatch samples at tt with the earlier inputs (`signoff sim signoff/keelcolumn.toml comparator --corner tt --samples 4 -j 2`) read a memory of 0.012, 0.003, 0.014 and 0.0002 mV. With the clamps the capacitance after an evaluation equals the capacitance with the clock held low. The idle current at ff_hot is the leakage of the clamped tails and the latch at 85 C.
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the input-referred noise is an estimate from .noise. A scratch deck holds CLK high and tail_gate low, biases both first-stage nodes at 0.5 V through 1 GH inductors with the inputs at 0.25 V, and reads the noise at v(first_x, first_y) referred to VPP. The first stage integrates its noise current for a time T, so the density is weighted by sinc^2(pi f T) and integrated from 1 kHz to 100 GHz. T is the time from CLK rising to first_x crossing 0.5 V in a transient with a 0.1 mV input. The latch's own noise, divided by the first-stage gain of about 7, is left out. These estimates were made before the tail clamps and the pass pair were added.
+ngspice has no periodic noise analysis, so the input-referred noise is an estimate from .noise. A scratch deck holds CLK high and tail_gate low, biases both first-stage nodes at 0.5 V through 1 GH inductors with the inputs at 0.25 V, and reads the noise at v(first_x, first_y) referred to VPP. The first stage integrates its noise current for a time T, so the density is weighted by sinc^2(pi f T) and integrated from 1 kHz to 100 GHz. T is the time from CLK rising to first_x crossing 0.5 V in a transient with a 0.1 mV input. The latch's own noise, divided by the first-stage gain of about 7, is left out. These estimates were made with the earlier pfet_01v8 inputs, before the tail clamps and the pass pair were added, and were not repeated with the low-threshold inputs.
 
 | corner | white density | T | noise estimate |
 |---|---|---|---|
