@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic python layout convert test check plots clean
+.PHONY: all logic python layout convert test check resolution plots clean
 
 all: logic python layout
 
@@ -45,6 +45,22 @@ test: python
 
 check: all test
 	scripts/signoff-all $(CONFIGS)
+
+# frame bench codes at the CI corners, at each bench's CI step and four times finer (records/resolution.toml)
+# signoff sim exits 1 on a missed row, so the table script judges whether every run gave its codes
+RESOLUTION_BENCHES ?= convert cds
+RESOLUTION_CORNERS ?= tt ss_cold
+RESOLUTION_JOBS ?= 3
+RESOLUTION_OUT ?= build/resolution
+
+resolution: all
+	rm -rf $(RESOLUTION_OUT)
+	mkdir -p $(RESOLUTION_OUT)
+	python benches/post/resolution.py runs $(RESOLUTION_BENCHES) -- $(RESOLUTION_CORNERS) > $(RESOLUTION_OUT)/runs
+	xargs -P $(RESOLUTION_JOBS) -I RUN sh -c '/usr/bin/time -f "%U %S" -o $(RESOLUTION_OUT)/RUN.cpu \
+	  $(SIGNOFF) sim records/resolution.toml $${0%%.*} --corner $${0#*.} --samples 0 -j 1 --out $(RESOLUTION_OUT)/RUN \
+	  > $(RESOLUTION_OUT)/RUN.log 2>&1 || true' RUN < $(RESOLUTION_OUT)/runs
+	python benches/post/resolution.py table $(RESOLUTION_OUT)
 
 # the datasheet's transfer plot, from the convert runs of the last signoff run, and the layout pictures
 PYTHON_EXE ?= /opt/eda/bin/python3

@@ -4,6 +4,9 @@ keelcolumn cds: VRST swept at a fixed DeltaV, after a first frame near the top o
 .include ../netlists/kc_logic.spice
 .include frame_harness.spice
 
+* the first frame read a code above the later one at a 1 ns largest step, and the same code at 0.5 ns and finer
+.param maxstep=0.5n
+
 * 0 dB: DeltaV = 0.45 V twice at VRST = 1.35 V, then DeltaV = 0.25 V at VRST 1.2 to 1.5 V
 vgain2 GAIN2 0 0
 vgain1 GAIN1 0 {vddd}
@@ -16,7 +19,7 @@ vpix PIXEL 0 pwl(0 1.35
 + 4281.25n 1.4 4286.25n 1.15 5156.25n 1.15 5161.25n 1.5
 + 5281.25n 1.5 5286.25n 1.25 6156.25n 1.25 6161.25n 1.5)
 
-.tran 1n 6.2875u
+.tran 1n 6.2875u 0 {maxstep}
 .control
 run
 wrdata frames.txt v(PIXEL) v(DRDY) v(D9) v(D8) v(D7) v(D6) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)

@@ -18,7 +18,7 @@ vpix PIXEL 0 pwl(0 1.35
 + 6281.25n 1.35 6286.25n 0.94375 7156.25n 0.94375 7161.25n 1.35
 + 7281.25n 1.35 7286.25n 0.88125 8156.25n 0.88125 8161.25n 1.35)
 
-.tran 1n 8.2875u
+.tran 1n 8.2875u 0 {maxstep}
 .control
 run
 wrdata frames.txt v(PIXEL) v(DRDY) v(D9) v(D8) v(D7) v(D6) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)

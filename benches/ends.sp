@@ -13,7 +13,7 @@ vpix PIXEL 0 pwl(0 1.35
 + 1281.25n 1.35 1286.25n 1.125 2156.25n 1.125 2161.25n 1.5
 + 2281.25n 1.5 2286.25n 0.5 3156.25n 0.5 3161.25n 1.35)
 
-.tran 1n 5.2875u
+.tran 1n 5.2875u 0 {maxstep}
 .control
 run
 wrdata frames.txt v(PIXEL) v(DRDY) v(D9) v(D8) v(D7) v(D6) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)

@@ -14,6 +14,10 @@ vcm vcm_source 0 pwl(0 0 100n 0.25)
 rcm vcm_source VCM 100
 ccm VCM 0 10p
 
+* largest time step of the .tran, which a corner's params can set
+* codes move by about one with it, so a one-code row is checked at a finer step
+.param maxstep=1n
+
 * clock 16 MHz through 50 ohm, reset released at 150 ns
 .param duty=0.5
 vclk clk_source 0 pulse(0 {vddd} 0 1n 1n {duty*62.5n-1n} 62.5n)

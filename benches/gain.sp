@@ -16,7 +16,7 @@ vpix PIXEL 0 pwl(0 1.35
 + 4281.25n 1.35 4286.25n 1.3 5156.25n 1.3 5161.25n 1.35
 + 5281.25n 1.35 5286.25n 1.15 6156.25n 1.15 6161.25n 1.35)
 
-.tran 1n 6.2875u
+.tran 1n 6.2875u 0 {maxstep}
 .control
 run
 wrdata frames.txt v(PIXEL) v(DRDY) v(D9) v(D8) v(D7) v(D6) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)

@@ -12,7 +12,7 @@ vpix PIXEL 0 pwl(0 1.35
 + 1281.25n 1.35 1286.25n 1.1 2156.25n 1.1 2161.25n 1.35
 + 2281.25n 1.35 2286.25n 1.1 3156.25n 1.1 3161.25n 1.35)
 
-.tran 1n 3.2875u
+.tran 1n 3.2875u 0 {maxstep}
 .save i(vdda) i(vref) i(vcm) v(vdda_source) v(vref_source) v(vcm_source)
 .control
 run

@@ -91,16 +91,17 @@ def deck(nodes):
     stop = (START_NS + len(FRAMES) * FRAME_NS + 100) / 1000
     return "\n".join([
         "keelcolumn device voltages",
-        f".include {header}",
         f".include {netlist}",
         ".include logic.spice",
         f".include {ROOT}/benches/frame_harness.spice",
+        # the header comes after the harness, so that a corner's maxstep replaces its default
+        f".include {header}",
         *(f"vgain{bit} GAIN{bit} 0 pwl({pulses([frame[2 - bit] for frame in FRAMES], '{vddd}')})"
           for bit in (2, 1, 0)),
         f"vpix PIXEL 0 pwl({pixel()})",
         f".save v(CLK) {saved}",
         ".option interp",
-        f".tran 1n {stop}u",
+        f".tran 1n {stop}u 0 {{maxstep}}",
         ".control", "run",
         "set filetype=binary",
         f"write stress.raw v(CLK) {saved} v(PIXEL) v(DRDY) v(D9) v(D8) v(D7) v(D6) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)",

@@ -140,6 +140,17 @@ def test_cds_first_frame_either_way(tmp_path):
         assert "shift_lsb = 0" in done.stdout
 
 
+def test_cds_sweep_figures(tmp_path):
+    levels = [(1.35, 1.1)] + [(vrst, vrst - 0.25) for vrst in (1.2, 1.35, 1.5)]
+    write_table(tmp_path / "frames.txt", bench_table([512, 511, 513, 510], levels))
+    done = run_figures("cds_sweep", tmp_path)
+    assert done.returncode == 0, done.stdout
+    assert "shift_lsb = 3" in done.stdout
+    assert "first_frame_lsb = 1" in done.stdout
+    write_table(tmp_path / "frames.txt", bench_table([512, 511, 513], levels[:3]))
+    assert run_figures("cds_sweep", tmp_path).returncode != 0
+
+
 def test_ends_and_offset_figures(tmp_path):
     levels = [(1.35, 1.35), (1.35, 1.125), (1.5, 0.5), (1.35, 1.35), (1.35, 1.35)]
     write_table(tmp_path / "frames.txt", bench_table([21, 935, 1023, 17, 14], levels))
@@ -148,17 +159,19 @@ def test_ends_and_offset_figures(tmp_path):
     for text in ("dark_code = 21", "top_code = 935", "overrange_code = 1023", "dark_0db_code = 17",
                  "dark_minus6_code = 14"):
         assert text in done.stdout
-    table = bench_table([522, 9], [(1.35, 1.1), (1.35, 1.35)])
+    table = bench_table([522], [(1.35, 1.1)])
     table["vin"] = table["pixel"]
     table["xadc.xboostr.gate"] = table["pixel"] + 1.7
-    table["xadc.xboosts.gate"] = table["pixel"] + np.where(table["time"] > 1.2e-6, 2.3, 1.7)
+    # a bump inside the SIG booster's tracking window, and a higher one after the frame
+    bump = ((table["time"] > 350e-9) & (table["time"] < 360e-9)) * 0.6 + (table["time"] > 1.2e-6) * 0.9
+    table["xadc.xboosts.gate"] = table["pixel"] + 1.7 + bump
     write_table(tmp_path / "frames.txt", table)
     done = run_figures("offset", tmp_path)
     assert done.returncode == 0, done.stdout
-    assert "dark_minus6_code = 9" in done.stdout
+    assert "dark_minus6_code" not in done.stdout
     assert "input_mv = 4.88" in done.stdout
     assert "boost_vgs_max_v = 2.3" in done.stdout
-    write_table(tmp_path / "frames.txt", bench_table([522], [(1.35, 1.1)]))
+    write_table(tmp_path / "frames.txt", bench_table([], []))
     assert run_figures("offset", tmp_path).returncode != 0
 
 

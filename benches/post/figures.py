@@ -38,6 +38,16 @@ def cds(found, table):
         yield f"code{index}", code
 
 
+def cds_sweep(found, table):
+    """Frame 0 leads, frames 1 to 3 the VRST sweep; frame 2 repeats frame 0's input."""
+    expect(found, 4, "cds_sweep")
+    codes = [frame.code for frame in found[:4]]
+    yield "shift_lsb", spread(codes[1:4])
+    yield "first_frame_lsb", abs(codes[0] - codes[2])
+    for index, code in enumerate(codes):
+        yield f"code{index}", code
+
+
 def gain(found, table):
     """Frames 0 and 1 at 0 dB, 2 and 3 at +6 dB, 4 and 5 at -6 dB, each pair at DeltaV 0.05 and 0.2 V."""
     expect(found, 6, "gain")
@@ -59,17 +69,16 @@ def ends(found, table):
 
 
 def offset(found, table):
-    """Frame 0 at 0 dB and DeltaV 0.25 V, frame 1 dark at -6 dB."""
-    expect(found, 2, "offset")
+    """Frame 0 at 0 dB and DeltaV 0.25 V."""
+    expect(found, 1, "offset")
     frame = found[0]
     yield "input_mv", frame.code * LSB_MV_0DB - 1e3 * frame.delta
     yield "code", frame.code
-    yield "dark_minus6_code", found[1].code
-    yield "boost_vgs_max_v", max(window_peak(table, found[:2], "xadc.xboostr.gate", "vin", [RESET_TRACKING_NS]),
-                                 window_peak(table, found[:2], "xadc.xboosts.gate", "vin", [SIGNAL_TRACKING_NS]))
+    yield "boost_vgs_max_v", max(window_peak(table, found[:1], "xadc.xboostr.gate", "vin", [RESET_TRACKING_NS]),
+                                 window_peak(table, found[:1], "xadc.xboosts.gate", "vin", [SIGNAL_TRACKING_NS]))
 
 
-BENCHES = {"convert": convert, "cds": cds, "gain": gain, "ends": ends, "offset": offset}
+BENCHES = {"convert": convert, "cds": cds, "cds_sweep": cds_sweep, "gain": gain, "ends": ends, "offset": offset}
 
 
 def main(argv):
