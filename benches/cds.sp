@@ -4,8 +4,8 @@ keelcolumn cds: VRST swept at a fixed DeltaV, after a first frame near the top o
 .include ../netlists/kc_logic.spice
 .include frame_harness.spice
 
-* the first frame read a code above the later one at a 1 ns largest step, and the same code at 0.5 ns and finer
-.param maxstep=0.5n
+* its figures at 0.125 ns equal those at 0.0625 ns at tt and ss_cold; at 0.5 ns first_frame read a code less at tt
+.param maxstep=0.125n
 
 * 0 dB: DeltaV = 0.45 V twice at VRST = 1.35 V, then DeltaV = 0.25 V at VRST 1.2 to 1.5 V
 vgain2 GAIN2 0 0

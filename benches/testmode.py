@@ -186,6 +186,7 @@ class Frames:
 
     def __init__(self, folder):
         self.folder, self.count = folder, 0
+        self.counts = {}
         logic = (ROOT / "netlists" / "kc_logic.spice").read_text()
         self.logic = re.sub(r"\$ROOT\b", str(ROOT), logic)
         self.threshold = logic_level("SIGNOFF_VDDD")
@@ -206,6 +207,8 @@ class Frames:
             raise SearchError(f"{place}: {len(found)} strobes, one expected")
         if test and found[0].code > 10:
             raise SearchError(f"{place}: a count of {found[0].code} test decisions, at most 10 expected")
+        if test:
+            self.counts[level] = found[0].code
         return found[0].code
 
 
@@ -216,6 +219,14 @@ def main():
     print(f"test_mv = {threshold * 1e3:.5f}")
     print(f"frames = {runner.count}")
     print(f"error_lsb = {abs(threshold - normal) / LSB:.4f}")
+
+    # counts of the test frames nearest the threshold on each side (10 and 0 for a comparator without memory)
+    above = [runner.counts[level] for level in sorted(runner.counts) if level > threshold]
+    below = [runner.counts[level] for level in sorted(runner.counts) if level < threshold]
+    if above:
+        print(f"count_above = {above[0]}")
+    if below:
+        print(f"count_below = {below[-1]}")
 
 
 if __name__ == "__main__":

@@ -34,7 +34,7 @@ Above the selected full scale the code is 1023, below zero it is 0.
 
 ## Frame
 
-A frame is 16 clock cycles. The first rising edge of CLK that sees RST_N high starts frame 0. VIN must hold VRST through the first three half cycles of a frame (0 to 93.75 ns after the rising edge that starts it), move to VSIG in the fourth, and hold VSIG through the seventh (to 218.75 ns). GAIN, TEST and TCODE are sampled at the rising edge that starts a frame. D changes at the rising edge that starts the next frame, when DRDY rises, and holds for the whole frame. Reset holds the equalize state, which drives every input plate to its side's BASE, so the first frame after reset starts from the same plate levels as every later frame. It still converts differently: at DeltaV 0.45 V the first frame read 2, 1 and 3 codes away from a later frame of the same input at tt, ss_cold and ff_hot (extracted, CI run of commit 8935cef). The row first_frame (1 code) is not met, and the first code after reset should be discarded.
+A frame is 16 clock cycles. The first rising edge of CLK that sees RST_N high starts frame 0. VIN must hold VRST through the first three half cycles of a frame (0 to 93.75 ns after the rising edge that starts it), move to VSIG in the fourth, and hold VSIG through the seventh (to 218.75 ns). GAIN, TEST and TCODE are sampled at the rising edge that starts a frame. D changes at the rising edge that starts the next frame, when DRDY rises, and holds for the whole frame. Reset holds the equalize state, which drives every input plate to its side's BASE, so the first frame after reset starts from the same plate levels as every later frame and its code can be used. At DeltaV 0.45 V it reads within one code of a later frame of the same input at every corner (row first_frame, judged at the converged time step of the README's section Simulation resolution).
 
 ## Transfer
 
