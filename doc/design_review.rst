@@ -24,13 +24,13 @@ The plan was reviewed before design work by reading the specification and the pl
      - misses gain_plus6
      - Metal3 on C1's base plate and C2's input plate. Match capacitors on the DAC top plates, sized by the charge estimate from the kit's metal3 coefficients: one at 0 and +6 dB for the 2 % that −6 dB loses less than 0 dB, one at +6 dB for the 6.5 % that +6 dB loses more.
      - gain bench at every corner; the model's predicted gain error against the bench
-     - on the extracted network with match capacitors resized from it: gain_minus6 met (0.00 to 1.02 %), gain_plus6 3.81 % at ss_cold (pending); model/kcmodel/extracted.py gave the unmatched errors within 1 % of the bench at tt; the error model is not built yet (pending)
+     - on the extracted network with match capacitors resized from it: gain_minus6 and gain_plus6 met at every corner (R20); the stacking equations miss the bench by 3.3 % at +6 dB at tt (README); the error model is not built yet (pending)
    * - R3
      - A 6 fF comparator load cannot coexist with the offset row: the input pairs need W·L of 3.9 um² or more, which loads VPP and VNN with 13 to 25 fF.
      - misses gain_plus6 or offset
      - Comparator sized for offset first (9 um² a device); its input capacitance in reset taken from its block bench into the charge estimate.
      - comparator bench rows comparator_cl and comparator_offset; offset bench with 20 samples
-     - comparator_cl met at every corner; the sigma rows are in the sign-off run
+     - comparator_cl met at every corner (24.1 fF at most, with the low-threshold inputs of R18); comparator_offset and offset met at tt (README)
    * - R4
      - An over-range pixel at +6 dB stacks to VPP = 2.0 V and VNN = −1.5 V, overstressing gate oxide and injecting charge into the substrate every frame.
      - blocks the function (reliability)
@@ -84,7 +84,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - blocks the function (reliability)
      - B1 held at VSSA from the join to the range check and moved to BASE with the stack, a wide high-Vt top2 and a wider join, base plates kept at BASE through the equalize half. The range thresholds follow the new share state of the N side.
      - own rows device_stress_v (1.98 V) and junction_forward_v (0.3 V) from the stress bench, over in-range frames at VRST 1.5 V at each gain and an over-range frame, at every corner
-     - pending after five recorded attempts (doc/notes/sampler-share-float.md): 2.10 V and 0.30 V at tt, 1.93 V and 0.31 V at ss_cold, 2.24 V and 0.26 V at ff_hot on the extracted network
+     - junction_forward_v met at every corner on the repaired converter (0.23, 0.26 and 0.24 V at tt, ss_cold and ff_hot); device_stress_v pending after five recorded attempts (doc/notes/sampler-share-float.md, R22): 2.03, 1.88 and 2.22 V (README)
    * - R11
      - The first frame after reset reads 2 to 3 codes below later frames of the same input near the top of the 0 dB range, and the cds bench measured that first frame.
      - misses cds_rejection margin; a false datasheet claim
@@ -113,8 +113,8 @@ The plan was reviewed before design work by reading the specification and the pl
      - The dark code grows with the gain (about 10 at 0 dB, 18 to 25 at +6 dB) and lies within one or two offset sigmas of code 0 at −6 dB.
      - misses dark_unclipped after extraction; dark clipping in many columns at −6 dB
      - kc_sar holds one DAC reset code per gain, set from simulation of the extracted network, and each range threshold keeps its distance from the reset code of its gain.
-     - own rows dark_unclipped, dark_0db and dark_minus6 (14 to 32 at every corner, three sigmas of the offset row) and dark_minus6_columns (no sample at code 0 in the 20-sample offset run)
-     - dark_0db (20 to 22), dark_minus6 (18 to 24) and dark_minus6_columns (14 to 26) met on the extracted network; dark_unclipped (13, 26, 36) pending after three recorded attempts
+     - own rows dark_unclipped, dark_0db and dark_minus6 (16 to 32 at every corner, three sigmas of the offset row's 2.54 mV; 14 when it read 2.13 mV); the 20-sample row dark_minus6_columns left CI with the offset bench's second frame (signoff/pending, dark-columns)
+     - all three dark rows met at every corner on the extracted network with the reset codes of the repaired converter (README); dark_minus6_columns read 14 to 26 in the CI run of commit 181e0af before it was removed
    * - R16
      - A behavioural comparator that compares the DAC code with the code of the selected gain decides the range check wrongly, and a reset test that counts unknowns only after frame 0 passes a missing reset of D.
      - logic_bench fails on correct logic or misses range-path bugs
@@ -132,7 +132,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - misses conversion at ss_cold
      - Stack switches of low threshold (mid 8/0.15, base1 and six 4/0.15) with a fast gate driver, the same on both sides. A second term was found on the way: the stacked pair's common mode lies 8 to 21 mV above the DAC pair's, and with pfet_01v8 inputs the pair at the lower common mode dominated the decision, so the threshold followed that difference along a curve. The comparator's inputs are now pfet_01v8_lvt 20/0.75 (doc/notes/converter-threshold-bend.md).
      - conversion at every corner on the extracted network; own row stack_kick (benches/stackkick.sp: spread of the VNN step at one code less the VPP step at the mirrored code, over five levels, limit 0.49 mV for a 0.5 LSB bend)
-     - conversion met at every corner (1.00, 0.82 and 0.64 LSB at tt, ss_cold and ff_hot in `signoff sim` runs of the final design); stack_kick met (0.44, 0.41 and 0.09 mV), against 2.84, 17.90 and 1.65 mV on the earlier sampler
+     - conversion met at every corner (0.46, 0.81 and 0.83 LSB at tt, ss_cold and ff_hot in the CI run recorded in the README); stack_kick met (0.38, 0.37 and 0.07 mV), against 2.84, 17.90 and 1.65 mV on the earlier sampler in `signoff sim` runs
    * - R19
      - The range check at about −420 mV discharges only the winning latch foot, and the feet stay apart while CLK is low, so the next decision's threshold moves 0.9 to 2.0 mV towards the last one. Test-mode frames near the threshold counted 0 or 9.
      - a tester reads 1 to 2 LSB high; a code-dependent error at the MSB
@@ -144,7 +144,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - misses gain_plus6 at the worst corner
      - The repairs of R18, then the +6 dB match capacitor resized to 1.77 pF (29.55 um square, in a larger slot of kc_dac) so that the three corners lie within the row. The stacking equations miss the switch junctions, the comparator's load and kick and the tracking loss (doc/design.md, section Gain match).
      - gain_plus6 at every corner
-     - met at every corner: +0.34, +2.37 and −2.14 % at tt, ss_cold and ff_hot (signed); the spread over the corners is still 4.5 %, because the match capacitor is MIM and the stack's parasitics are mostly wiring, so the margin at ss_cold and ff_hot is small (doc/notes/converter-gain-centring.md)
+     - met at every corner: +0.34, +2.37 and −1.82 % at tt, ss_cold and ff_hot (signed, CI run recorded in the README); the spread over the corners is still 4.2 %, because the match capacitor is MIM and the stack's parasitics are mostly wiring, so the margin at ss_cold and ff_hot is small (doc/notes/converter-gain-centring.md)
    * - R21
      - Codes move by about one code with the time-step control, and first_frame went from missed to met on that setting alone.
      - a one-code row judged by a bench whose resolution is about one code

@@ -17,41 +17,44 @@ keelcolumn is a 10-bit, 1 MS/s column-parallel SAR converter for a CMOS image se
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (which runs `signoff run` on every configuration in signoff/) on a fresh clone of commit 181e0af with an empty HOME (40 min 18 s of wall time, 288 CPU-minutes; section Time). The sampler, bootstrap and DAC were simulated from their extracted layouts (capacitance only) in every converter bench, and the comparator and the kit cells at the logic boundary from their SPICE netlists. The source column says which. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). After that run only the documents changed. The run of commit bc60158 gave the same figures.
+Every figure below comes from one run of `.ci/run` (which runs `signoff run` on every configuration in signoff/) on a fresh clone of commit 5067f7f with an empty HOME (12 min 55 s of wall time, 83 CPU-minutes; section Time). The sampler, bootstrap and DAC were simulated from their extracted layouts (capacitance only) in every converter bench, and the comparator and the kit cells at the logic boundary from their SPICE netlists. The source column says which. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). After that run only documents, the description of row booster_vgs and the reasons in signoff/pending changed.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
 | strobes (frames of the eight-level run with a strobe) | 8 | 8 | 8 | 8 | extracted | met |
-| conversion, worst error after a gain and offset fit | 2 LSB | 1.32 | 3.5 | 1.25 | extracted | missed at ss_cold, pending |
+| conversion, worst error after a gain and offset fit | 2 LSB | 0.46 | 0.81 | 0.83 | extracted | met |
 | cds_rejection, VRST 1.2 to 1.5 V at DeltaV 0.25 V | 2 LSB | 0 | 0 | 0 | extracted | met |
-| cds_columns, the same over 5 fixed-seed samples | 2 LSB | 0 | | | extracted | met |
-| first_frame, first frame against a later one at DeltaV 0.45 V (R11) | 1 LSB | 1 | 1 | 0 | extracted | met |
-| gain_plus6, +6 dB against twice 0 dB | 2.5 % | 0.17 | 3.81 | 1.71 | extracted | missed at ss_cold, pending |
-| gain_minus6, −6 dB against half of 0 dB | 2.5 % | 0.34 | 0.35 | 1.02 | extracted | met |
-| offset, sigma of 20 fixed-seed samples | 4 mV | 2.11 | | | extracted | met |
-| test_threshold at code 341 | 1 LSB | 0 | 0.005 | 0 | extracted | met |
-| power, analog with VREF and VCM | 30 uW | 7.44 | | | extracted | met |
+| cds_columns, the same over 5 fixed-seed samples | 2 LSB | 0 to 1 | | | extracted | met |
+| first_frame, first frame against a later one at DeltaV 0.45 V (R11) | 1 LSB | 1 | 0 | 0 | extracted | met |
+| gain_plus6, +6 dB against twice 0 dB | 2.5 % | 0.34 | 2.37 | 1.82 | extracted | met |
+| gain_minus6, −6 dB against half of 0 dB | 2.5 % | 1.01 | 0.34 | 0.33 | extracted | met |
+| offset, sigma of 20 fixed-seed samples | 4 mV | 2.54 | | | extracted | met |
+| test_threshold at code 341 | 1 LSB | 0 | 0 | 0 | extracted | met |
+| power, analog with VREF and VCM | 30 uW | 9.80 | | | extracted | met |
 | noise at +6 dB | 450 uV | | | | | pending: the error model is not built |
 | model_agreement | 1 LSB | | | | | pending: the error model is not built |
 | dnl, inl, sndr (stretch) | 0.7 LSB, 1.5 LSB, 54 dB | | | | | pending: the error model is not built |
 | logic_bench, logic_coverage, logic_reset | | | | | | pending: the logic bench is not built |
 | flow_routing, flow_slack_slow, flow_slack_fast | | | | | | pending: the flow script is not written |
-| comparator_cl, input capacitance in reset (R3) | 25 fF | 13.6 | 14.7 | 12.8 | schematic | met |
-| comparator_offset, sigma of 20 samples (R3) | 5.9 mV | 3.51 | | | schematic | met |
+| comparator_cl, input capacitance in reset (R3) | 25 fF | 22.2 | 24.1 | 20.7 | schematic | met |
+| comparator_offset, sigma of 20 samples (R3) | 5.9 mV | 5.46 | | | schematic | met |
+| comparator_memory, threshold after +0.4 V against after −0.4 V (R19) | 0.1 mV | 0.001 | 0.002 | 0.005 | schematic | met |
+| stack_kick, mirrored kick steps on the 0 dB stack (R18) | 0.49 mV | 0.38 | 0.37 | 0.07 | extracted | met |
 | overrange, +6 dB at DeltaV 1.0 V (R4) | 1023 | 1023 | 1023 | 1023 | extracted | met |
-| dark_unclipped, +6 dB at DeltaV 0 (R15) | 14 to 32 | 25 | 13 | 36 | extracted | missed, pending |
-| dark_0db, 0 dB at DeltaV 0 (R15) | 14 to 32 | 20 | 22 | 21 | extracted | met |
-| dark_minus6, −6 dB at DeltaV 0 (R15) | 14 to 32 | 20 | 24 | 18 | extracted | met |
-| dark_minus6_columns, −6 dB dark code over 20 samples (R15) | 1 or more | 14 to 26 | | | extracted | met |
-| top_in_range, +6 dB at DeltaV 0.225 V | 900 to 1022 | 906 | 912 | 899 | extracted | missed at ff_hot, pending |
+| dark_unclipped, +6 dB at DeltaV 0 (R15) | 14 to 32 | 26 | 20 | 25 | extracted | met |
+| dark_0db, 0 dB at DeltaV 0 (R15) | 14 to 32 | 26 | 29 | 15 | extracted | met |
+| dark_minus6, −6 dB at DeltaV 0 (R15) | 14 to 32 | 25 | 28 | 16 | extracted | met |
+| top_in_range, +6 dB at DeltaV 0.225 V | 900 to 1022 | 920 | 926 | 918 | extracted | met |
 | booster_vgs, switch gate above VIN while tracking (R4) | 2.0 V | 1.69 | 1.53 | 1.84 | extracted | met |
-| device_stress_v, largest terminal pair (R10) | 1.98 V | 2.10 | 1.92 | 2.23 | extracted | missed, pending |
-| junction_forward_v, largest forward bias (R10) | 0.3 V | 0.298 | 0.304 | 0.254 | extracted | missed at ss_cold, pending |
+| device_stress_v, largest terminal pair (R10) | 1.98 V | 2.03 | 1.88 | 2.22 | extracted | missed, pending |
+| junction_forward_v, largest forward bias (R10) | 0.3 V | 0.232 | 0.261 | 0.241 | extracted | met |
 | bootstrap_ron, kc_bootstrap alone | 300 ohm | 159.7 | 186.2 | 169.8 | extracted | met |
 | dac_carry, kc_dac alone, code 31 to 32 | 0.5 to 1.5 LSB | 1.02 | 0.83 | 1.22 | extracted | met |
-| sampler_k0, kc_sampler alone, stacked slope at 0 dB | 0.9 to 1.0 | 0.918 | 0.944 | 0.910 | extracted | met |
+| sampler_k0, kc_sampler alone, stacked slope at 0 dB | 0.9 to 1.0 | 0.914 | 0.940 | 0.906 | extracted | met |
 
-The same run converted the eight 0 dB levels (1/16 to 15/16 of full scale) at tt to codes 81, 203, 325, 447, 570, 694, 817 and 941. The three drawn blocks passed DRC (KLayout and Magic, zero errors) and LVS, and the planted faults were caught: the SIG booster returned to VDDA (row booster_vgs) and one unit of C1 drawn 10 % short (LVS of kc_sampler). The verdict of keelcolumn was SIGNOFF OPEN, every unmet row standing in signoff/pending, and the three block configurations gave SIGNOFF PASS.
+The gain rows print absolute values; the signed errors are in section Gain on the extracted network. The same run converted the eight 0 dB levels (1/16 to 15/16 of full scale) at tt to codes 88, 212, 336, 460, 584, 707, 831 and 955 (90 to 952 at ss_cold, 81 to 963 at ff_hot). The three drawn blocks passed DRC (KLayout and Magic, zero errors) and LVS, and the planted faults were caught: the SIG booster returned to VDDA (row booster_vgs, 2.41 to 2.96 V) and one unit of C1 drawn 10 % short (LVS of kc_sampler). The verdict of keelcolumn was SIGNOFF OPEN, every unmet row standing in signoff/pending, and the three block configurations gave SIGNOFF PASS.
+
+The rows conversion, gain_plus6, dark_unclipped, top_in_range and junction_forward_v, missed in the CI run of commit 181e0af, are met since the stack switches and the comparator's inputs were repaired (design review R18 to R20, doc/notes/converter-threshold-bend.md and doc/notes/converter-gain-centring.md). The margin of gain_plus6 is small at ss_cold (2.37 % against 2.5 %), and comparator_cl (24.1 fF against 25) and comparator_offset (5.46 mV against 5.9) are close to their limits with the low-threshold inputs.
 
 ## Drawn blocks
 
@@ -59,31 +62,61 @@ The same run converted the eight 0 dB levels (1/16 to 15/16 of full scale) at tt
 |---|---|---|---|---|
 | kc_sampler | 154.60 um | 155.66 um | 24,065 um² | signoff/kc_sampler.toml |
 | kc_bootstrap | 42.12 um | 22.60 um | 952 um² | signoff/kc_bootstrap.toml |
-| kc_dac | 245.06 um | 99.30 um | 24,334 um² | signoff/kc_dac.toml |
+| kc_dac | 245.06 um | 102.10 um | 25,021 um² | signoff/kc_dac.toml |
 
-The areas are the sign-off's figures of the same CI run. The converter holds two samplers, two boosters and two DACs. Each block is drawn by its own script in layout/ with Magic's device generators (make layout), and doc/figures holds a picture of each.
+The areas are the sign-off's figures of the same CI run. The converter holds two samplers, two boosters and two DACs. Each block is drawn by its own script in layout/ with Magic's device generators (make layout), and doc/figures holds a picture of each; the pictures were drawn from the layouts of commit 181e0af and were not redrawn after the stack switches and the +6 dB match capacitor grew.
 
 ## Gain on the extracted network
 
-model/kcmodel/extracted.py reads the extracted DAC and sampler netlists and runs the charge model of the stacking order on them: every wiring and device capacitance between plate nets, the comparator's 14 fF on the output, the MIM devices scaled to each corner's area capacitance (the kit's 2.23, 2.00 and 1.78 fF/um² at high, typical and low capacitance) while the extracted wiring stays fixed, and no transistor junctions, switch charge or comparator kick. Before the match capacitors were resized it gave +1.46 % at −6 dB and −8.09 % at +6 dB at tt, where the gain bench on the same extracted network read +2.08 % and −7.12 %. The match capacitors were then resized from the bench's errors at tt.
+model/kcmodel/extracted.py reads the extracted DAC and sampler netlists and runs the charge model of the stacking order on them: every wiring and device capacitance between plate nets, the comparator's 22 fF reset load on the output, the MIM devices scaled to each corner's area capacitance (the kit's 2.23, 2.00 and 1.78 fF/um² at high, typical and low capacitance) while the extracted wiring stays fixed, and no transistor junctions, switch charge, comparator kick or tracking loss.
 
-Signed gain errors with the drawn match capacitors, the model from `python3 -m kcmodel.extracted ../build/extracted/kc_dac.spice ../build/extracted/kc_sampler.spice` in model/ (netlists from `signoff extract` of commit 14bb8c6's layouts), the bench from the codes of the CI run of commit bc60158 (the gain row prints their absolute values):
+Signed gain errors with the drawn match capacitors, the equations from `python3 -m kcmodel.extracted ../build/extracted/kc_dac.spice ../build/extracted/kc_sampler.spice` in model/ (netlists from `signoff extract signoff/keelcolumn.toml kc_dac kc_sampler` of commit 5067f7f's layouts), the bench from the codes of the CI run of the results table:
 
 | gain | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| −6 dB | stacking equations, extracted capacitances | −0.57 % | −0.89 % | −0.19 % |
-| −6 dB | gain bench, extracted network | +0.34 % | +0.35 % | +1.02 % |
-| +6 dB | stacking equations, extracted capacitances | −1.01 % | +0.24 % | −2.42 % |
-| +6 dB | gain bench, extracted network | +0.17 % | +3.81 % | −1.71 % |
+| −6 dB | stacking equations, extracted capacitances | −0.23 % | −0.59 % | +0.18 % |
+| −6 dB | gain bench, extracted network | +1.01 % | +0.34 % | +0.33 % |
+| +6 dB | stacking equations, extracted capacitances | +3.61 % | +4.95 % | +2.10 % |
+| +6 dB | gain bench, extracted network | +0.34 % | +2.37 % | −1.82 % |
 
-The model puts 2.7 % of spread into the +6 dB error across the corners, because the MIM devices move by ±11 % and the wiring on the plates does not; the bench spreads 5.5 %, more than the 5 % that any centring could fit within ±2.5 %. The rest lies in the terms the model does not hold yet (the comparator's kick, which doc/notes/converter-ss-cold-linearity.md finds largest at ss_cold, junctions and switch charge). The model's own sizes for zero error at tt are 301 fF and 1417 fF of extracted total against the drawn 351 fF and 1322 fF; the drawn ones, from the bench, stay, since the model misses the bench at tt by 0.9 % and 1.2 %. Sizing from the model waits for the error model of issue 7 (signoff/pending, model-extracted).
+The bench's +6 dB stack settles 3.3 % (tt), 2.6 % (ss_cold) and 3.9 % (ff_hot) below the equations. doc/design.md (section Gain match) names the terms that they leave out: the switches' junctions on the floating plates, the stack switches' channel charge, the comparator's kick and the tracking loss; they were not separated by simulation. The equations spread the +6 dB error by 2.9 % over the corners and the bench by 4.2 %, so the +6 dB match capacitor (1.77 pF) was centred on the bench's three corners. The equations' own sizes for zero error at tt are 330 fF and 1470 fF of extracted total against the drawn 351 fF and 1842 fF. Sizing from the model waits for the error model (signoff/pending, model-extracted).
+
+## Simulation resolution
+
+Codes of a frame bench move with ngspice's time-step control, so the convert and cds benches were run at tt and ss_cold at several largest time steps, each corner of records/resolution.toml being a sign-off corner with the frame benches' maxstep parameter set (`make resolution` runs each bench at its CI step and four times finer; the other steps were run with `signoff sim records/resolution.toml BENCH --corner CORNER_stepNNNp`). The runs were made on the design of this README's results, outside CI, with other simulations beside them, so the CPU seconds are only a guide.
+
+Codes of the convert bench, eight 0 dB levels:
+
+| largest step | tt | ss_cold | CPU s (tt, ss_cold) |
+|---|---|---|---|
+| 1 ns (CI) | 88, 212, 336, 460, 584, 707, 831, 955 | 90, 213, 335, 458, 582, 705, 828, 952 | 198, 187 |
+| 0.25 ns | 89, 213, 337, 460, 584, 708, 832, 957 | 90, 213, 336, 459, 582, 706, 829, 953 | 262, 262 |
+| 0.0625 ns | 89, 213, 337, 461, 585, 709, 833, 958 | 90, 213, 336, 460, 583, 707, 830, 954 | 497, 481 |
+| error_lsb at 1, 0.25 and 0.0625 ns | 0.46, 0.83, 0.58 | 0.81, 0.63, 0.46 | |
+
+Codes of the cds bench (first frame, a later frame at DeltaV 0.45 V, then VRST 1.2 to 1.5 V at DeltaV 0.25 V):
+
+| largest step | tt | ss_cold | first_frame_lsb, shift_lsb (tt; ss_cold) | CPU s (tt, ss_cold) |
+|---|---|---|---|---|
+| 0.5 ns | 918, 918, 521 × 4 | 915, 915, 520 × 4 | 0, 0; 0, 0 | 136, 136 |
+| 0.25 ns | 920, 920, 522 × 4 | 916, 916, 521 × 4 | 0, 0; 0, 0 | 181, 180 |
+| 0.125 ns (CI) | 919, 920, 523 × 4 | 917, 917, 521 × 4 | 1, 0; 0, 0 | 227, 218 |
+| 0.0625 ns | 920, 921, 523 × 4 | 917, 917, 521 × 4 | 1, 0; 0, 0 | 375, 386 |
+| 0.03125 ns | 921, 921, 523 × 4 | 917, 917, 521 × 4 | 0, 0; 0, 0 | 658, 647 |
+
+Neither bench's codes settle to a single value. Each fourfold refinement of the convert bench moves the upper codes up by about one code, a gain of about 0.1 %, and leaves the fit error between 0.46 and 0.83 LSB, so the conversion rows (2 LSB after a gain and offset fit) do not depend on the step and the convert bench stays at 1 ns. The cds bench's codes at ss_cold stop moving from 0.125 ns down, so at ss_cold its CI step equals the step four times finer. At tt they do not settle: the first frame reads 0, 0, 1, 1 and 0 codes from the later frame at 0.5, 0.25, 0.125, 0.0625 and 0.03125 ns, and the later codes move by up to 2 between the steps. first_frame (at most 1 code) and cds_rejection (at most 2) are met at every step tried, and the cds bench runs at 0.125 ns in CI, where first_frame reads the larger of the two values that the finer steps give. The codes themselves therefore carry about one code of simulation uncertainty at every step tried, which signoff/pending lists (resolution-codes).
+
+## Start-up and stability
+
+The converter holds no feedback amplifier and no self-biased block: every bias is a switch, a clocked comparator tail or an external reference, so no stability or start-up row applies. Every frame bench ramps the supplies and references from zero over 100 ns and releases RST_N at 150 ns, so its first frame is also the first after power-up. The offset bench has one frame, and its row booster_vgs (the sampling switches' gates above VIN while tracking, at every corner) shows that both boosters charge and track from that first frame; first_frame shows that the first frame after reset converts like a later one.
 
 ## Records outside CI
 
-- Comparator offset, 20 fixed-seed samples at the other corners, `signoff sim signoff/keelcolumn.toml comparator --corner ss_cold,ff_hot --samples 20 -j 2` (before the comparator bench's ramps were shortened): sigma 3.51 mV at ss_cold and 3.55 mV at ff_hot (row limit 5.9 mV at tt).
-- Column offset at the other corners, `signoff sim signoff/keelcolumn.toml offset --corner ss_cold,ff_hot --samples 20 -j 7` on commit 6144c6f (extracted sampler, bootstrap and DAC): sigma 2.04 mV at ss_cold and 2.09 mV at ff_hot (row limit 4 mV at tt, where the CI run read 2.13 mV). The −6 dB dark code of the same samples ranged from 15 to 33 at ss_cold and from 12 to 25 at ff_hot, with no sample at code 0.
+- Comparator offset, 20 fixed-seed samples at the other corners, `signoff sim signoff/keelcolumn.toml comparator_offset --corner ss_cold,ff_hot --samples 20 -j 3` with the low-threshold inputs: sigma 5.37 mV at ss_cold and 6.24 mV at ff_hot. The row comparator_offset holds 5.9 mV at tt only (5.46 mV there), so at ff_hot the comparator's offset lies above the figure that the column-offset budget gives it. With the earlier pfet_01v8 inputs the same run read 3.51 and 3.55 mV.
+- Comparator bench at the corner crossings, `signoff sim crossings/keelcolumn-crossings.toml comparator --corner ss_hot_low,ff_cold_low -j 2` (ss, 85 C, 1.62 V with low R and C; ff, −20 C, 1.62 V with high R and C), low-threshold inputs: delay 4.94 and 3.77 ns at 0.1 mV, cl_reset_ff 23.0 and 23.1 fF, memory 0.0025 and 0.0062 mV, energy 0.34 and 0.30 pJ a decision. The converter benches were not run at the crossings with this design; the offset bench's crossing runs below are of commit 6144c6f.
+- Column offset at the other corners, `signoff sim signoff/keelcolumn.toml offset --corner ss_cold,ff_hot --samples 20 -j 7` on commit 6144c6f (earlier comparator inputs): sigma 2.04 mV at ss_cold and 2.09 mV at ff_hot. It was not repeated with the low-threshold inputs.
 - DAC capacitor arrays over mismatch, `python3 -m kcmodel.mismatch 4 10 11` from model/ (400 fixed-seed columns, the kit model card's 2.8 %/sqrt(um²)): 63 %, 98.5 % and, with the corrected bridge, 100 % of columns keep abs(DNL) below 1 LSB with 4, 10 and 11 um MSB units.
-- Corner crossings, from crossings/keelcolumn-crossings.toml (outside signoff/, not run by CI): the bootstrap bench on the extracted block at ss, 85 C, 1.62 V with low R and C and at ff, −20 C, 1.62 V with high R and C gave ron_ohm 249.6 and 109.0 (row limit 300) and vgs_min_v 1.479 and 1.507. The comparator bench (schematic) at the same crossings decided in 6.51 and 5.93 ns with cl_reset_ff 14.0 and 14.6 fF. The offset bench on the extracted sampler, bootstrap and DAC converted DeltaV 0.25 V at 0 dB to codes 505 and 507 (503 to 510 at the three corners in the CI run) and read the −6 dB dark code at 23 and 22, with the booster's gate 1.51 and 1.53 V above VIN. Each block works at both crossings and meets the rows that its bench gives there.
+- Corner crossings of commit 6144c6f, from crossings/keelcolumn-crossings.toml: the bootstrap bench on the extracted block gave ron_ohm 249.6 and 109.0 (row limit 300) and vgs_min_v 1.479 and 1.507; the offset bench on the extracted sampler, bootstrap and DAC converted DeltaV 0.25 V at 0 dB to codes 505 and 507, with the booster's gate 1.51 and 1.53 V above VIN.
 
 ## Getting started
 
@@ -98,11 +131,13 @@ make check      # the tests, signoff run on every configuration in signoff/, and
 
 ## Time
 
-The CI run of the results table (commit 181e0af, fresh clone, empty HOME, nothing else running) took 40 min 18 s of wall time and 288 CPU-minutes on 8 cores (17,180 s of user and 98 s of system time under /usr/bin/time). That is still over the 30 minutes and 180 CPU-minutes that CI is meant to fit, and a 2-core machine would need about 2 h 25 min, over CI's 120 minutes: this is unmet. The converter frames cost it: about 190 frames of 1 us, each 50 s of CPU at tt on an idle machine and up to 90 s with every core busy. The run holds the testmode bench's 10 or 11 frames a corner (rounds of three side by side), the cds bench's 6 frames at three corners and five samples, the offset bench's 2 frames at three corners and twenty samples, the convert, gain, ends, stress and power benches, and the comparator's twenty-sample staged offset search. Earlier runs: 78 min 28 s and 544 CPU-minutes for commit 8935cef, before the comparator's mismatch run moved to a staged search, the testmode search was cut from 19 frames a corner, and the sign-off set `xtrtol=7` (doc/notes/converter-simulation-tolerance.md); 41 min 25 s and 294 CPU-minutes for commit bc60158. A larger largest time step was tried on the offset bench at tt, outside CI: 2 ns and 5 ns in place of 1 ns saved 3 % and 10 % of the time but moved the bench's input figure to −364 mV and, at 5 ns, the booster's gate figure to 2.55 V, so the step stays at 1 ns.
+The CI run of the results table (commit 5067f7f, fresh clone, empty HOME, `bash .ci/run` with CI=true under /usr/bin/time) took 12 min 55 s of wall time and 83 CPU-minutes on 8 cores (4,944 s of user and 44 s of system time). Two simulations of the resolution record ran beside it for its first ten minutes. That is within the 30 minutes and 180 CPU-minutes that CI is meant to fit, so a 2-core machine of this kind should need about 45 minutes.
+
+The earlier run of commit 181e0af took 40 min 18 s and 288 CPU-minutes. The frames cut since then are the project's own: the offset bench has one frame (its −6 dB dark frame and the row dark_minus6_columns left CI, signoff/pending dark-columns), the mismatch run of the CDS sweep has its own four-frame bench (cds_sweep) in place of the six-frame cds bench, and the test-mode search runs one frame at a time (7 or 8 frames a corner, 10 or 11 before), so the sign-off's own side-by-side runs no longer oversubscribe the cores. A frame costs about 25 s of CPU at tt on an idle core and 30 to 50 % more with every core busy. In a run of `signoff run signoff/keelcolumn.toml -j 8` on the earlier design with these benches, the offset bench's 20 samples and the test-mode search took the most CPU (811 and 752 s), then convert, cds_sweep, cds and gain. The cds bench now runs at a 0.125 ns largest step, which costs about 1.7 times its 0.5 ns run (section Simulation resolution).
 
 ## Test mode near the threshold
 
-In the testmode runs of the CI run of commit 181e0af, every test-mode frame lies within 0.4 mV of the threshold at code 341. At tt and at ss_cold each counted either 0 or 9 ones, never 10 (counts 0, 9, 0, 0, 9 at tt and 9, 0, 0 at ss_cold); at ff_hot they counted 0 or 10. So at two corners one decision of the ten differs from the others. Which one, and why, was not simulated. The test_threshold row takes the transition at a count of 5 and is met; a tester that expects a count of 10 just above the threshold has not been checked against the transistor converter.
+In the CI run of the results table the testmode bench found the test-mode threshold at code 341 equal to the normal-mode transition at every corner (within its 0.2 LSB search). The test frames nearest the threshold counted 10 ones 0.03 to 0.04 mV above it and 0 the same distance below it at tt and ss_cold, so every decision of the ten agrees, where the run of commit 181e0af counted 9 (design review R19). At ff_hot the frame 0.032 mV (0.07 LSB) above the threshold counted 7: the decisions of one frame there spread over a few hundredths of a millivolt, which was not traced further; the frame below counted 0. The bench prints these counts as count_above and count_below.
 
 ## Clock duty
 
@@ -120,5 +155,6 @@ On the schematic design of commit 2115a1f, one run of the cds bench with a 45 % 
 | model/ | the charge model, the DAC mismatch run and the reader of extracted capacitances |
 | signoff/ | the sign-off configurations (the converter and each drawn block), the locked limits, and the open items |
 | crossings/ | a configuration of the corner crossings, run outside CI |
+| records/ | the configuration of the time-step record (make resolution), run outside CI |
 | doc/ | the datasheet, the design description, the block documents, the design review and the notes on design failures |
 | tests/ | the tests of the measurement code and the model, and the planted faults |

@@ -73,21 +73,25 @@ GAIN, TEST and TCODE are sampled at the rising edge that starts a frame and held
 
 ## Range check
 
-In the share state VPP − VNN = DeltaV − VREF/2, because B1 of the N side still sits at VSSA. At 0 and +6 dB the DAC is set to a threshold code in half cycle 9 and the comparator decides once in half cycle 10. A 1 means that the pixel is above the selected range: the frame then stays in the share state, D is forced to 1023 and, in test mode, ten 1 decisions are reported. At −6 dB there is no check. The thresholds sit at DeltaV of about 0.565 V at 0 dB and 0.29 V at +6 dB, more than three comparator offset sigmas above full scale, since the offset refers undivided to DeltaV in the share state. In DAC codes the share state at DeltaV = 0 lies VREF/2 above the dark code, and the DAC's step at the threshold includes the gain's match capacitors, so the threshold code is the dark code plus (VREF/2 + k·DeltaV)/step with k the share state's gain (0.96 on the extracted network at tt). kc_sar sets each threshold at a fixed distance from the reset code of its gain (384 codes above it at 0 dB and 270 at +6 dB, from the steps and dark codes of the gain and ends benches on the extracted network at tt), so the thresholds move with the reset codes.
+In the share state VPP − VNN = DeltaV − VREF/2, because B1 of the N side still sits at VSSA. At 0 and +6 dB the DAC is set to a threshold code in half cycle 9 and the comparator decides once in half cycle 10. A 1 means that the pixel is above the selected range: the frame then stays in the share state, D is forced to 1023 and, in test mode, ten 1 decisions are reported. At −6 dB there is no check. The thresholds sit at DeltaV of about 0.565 V at 0 dB and 0.29 V at +6 dB, more than three comparator offset sigmas above full scale, since the offset refers undivided to DeltaV in the share state. In DAC codes the share state at DeltaV = 0 lies VREF/2 above the dark code, and the DAC's step at the threshold includes the gain's match capacitors, so the threshold code is the dark code plus (VREF/2 + k·DeltaV)/step with k the share state's gain (0.96 on the extracted network at tt). kc_sar sets each threshold at a fixed distance from the reset code of its gain (384 codes above it at 0 dB and 282 at +6 dB, from the steps and dark codes of the gain and ends benches on the extracted network at tt; the +6 dB distance grew with its match capacitor), so the thresholds move with the reset codes. The DeltaV at which each threshold lies was found with the earlier pfet_01v8 comparator inputs and was not searched again with the low-threshold ones; the ends bench still converts DeltaV 0.225 V at +6 dB (918 to 926) and forces 1.0 V to 1023 at every corner.
 
 ## Gain match
 
-The stacking losses grow with the gain, because the stack's output capacitance falls from 4 pF at −6 dB to 1 pF at 0 dB and 0.5 pF at +6 dB while the loads on its nodes stay. The first charge estimate (model/kcmodel/estimate.py) gave a 0 dB gain about 2 % below the −6 dB one and a +6 dB gain about 6.5 % below the 0 dB one. The extracted sampler carries 29 to 53 fF on each plate against 2 to 20 fF in that estimate, and the gain bench on the extracted network read the −6 dB gain 2.1 % above half the 0 dB one and the +6 dB gain 7.1 % below twice it (tt). Two match capacitors on each DAC top plate lower the DAC step by the same ratios: the first (331 fF) at 0 and +6 dB, the second (1.27 pF) at +6 dB only. They were resized from those two errors with the extracted DAC's array of 8.35 pF and top-plate load of 39 fF, and the gain bench then read 0.0 % at both gains (tt). During the DAC reset their far plate sits at VCM. In half cycle 9 it steps to BASE (VSSA on P, VREF on N). A capacitor that steps by VCM leaves the DAC's pivot where the reset code puts it.
+The stacking losses grow with the gain, because the stack's output capacitance falls from 4 pF at −6 dB to 1 pF at 0 dB and 0.5 pF at +6 dB while the loads on its nodes stay. The first charge estimate (model/kcmodel/estimate.py) gave a 0 dB gain about 2 % below the −6 dB one and a +6 dB gain about 6.5 % below the 0 dB one. The extracted sampler carries 29 to 53 fF on each plate against 2 to 20 fF in that estimate, and the gain bench on the extracted network read the −6 dB gain 2.1 % above half the 0 dB one and the +6 dB gain 7.1 % below twice it (tt). Two match capacitors on each DAC top plate lower the DAC step by the same ratios: the first (331 fF) at 0 and +6 dB, the second (1.27 pF) at +6 dB only. They were resized from those two errors with the extracted DAC's array of 8.35 pF and top-plate load of 39 fF, and the gain bench then read 0.0 % at both gains (tt). The stack switches of R18 and the comparator's low-threshold inputs (22 fF of reset load at tt against 14 fF) took the +6 dB gain a further 4.6 % down, and the second capacitor grew to 1.77 pF, sized so that the gain bench's three corners lie within the row (+0.34, +2.37 and −1.82 % at tt, ss_cold and ff_hot in the CI run recorded in the README; doc/notes/converter-gain-centring.md). The corners spread by about 4.5 % because the MIM capacitors move by ±11 % while the plates' wiring does not, so a MIM match capacitor corrects the loss exactly at one corner only.
+
+The stacking equations of model/kcmodel/extracted.py hold every extracted wiring and MIM capacitance between plate nets and the comparator's reset load. The gain bench differs from them by 1.2 % at −6 dB and settles 3.3 % below them at +6 dB at tt (README, section Gain on the extracted network). The equations leave out the junction capacitance of the switches on the floating plates (largest for the 8 um top2 and mid devices on S2 and S1, and voltage-dependent), the channel charge that the stack switches take from the plates as they close, the comparator's kick, part of which each evaluation leaves on the stack, and the tracking loss of the sampling windows. These terms were not separated by simulation; the error model is to hold them.
+
+During the DAC reset their far plate sits at VCM. In half cycle 9 it steps to BASE (VSSA on P, VREF on N). A capacitor that steps by VCM leaves the DAC's pivot where the reset code puts it.
 
 ## Dark level
 
-At DeltaV = 0 every P node of the stack sits at VSSA, but the N side's plates step to VREF onto floating nodes that also carry their parasitic capacitance Cp, so the stacked difference misses −VREF by about VREF·Cp/(2C + Cp), and the stack multiplies that by the gain. The dark code is therefore a pedestal that grows with the gain and with every femtofarad on the floating nodes, and one reset code cannot put it at the same place at every gain. kc_sar holds one DAC reset code per gain, set from the ends bench on the extracted network at tt, so that a dark pixel reads between 12 and 32 at every gain and corner. Twelve codes are three column-offset sigmas (the offset row's sigma of 1.9 mV is 3.9 codes at 0 dB, and the comparator's offset is the same number of codes at every gain). The reset code is the same in normal and test mode, and TCODE is loaded only after the reset has opened, so the test threshold still lies where the normal-mode transition into TCODE does.
+At DeltaV = 0 every P node of the stack sits at VSSA, but the N side's plates step to VREF onto floating nodes that also carry their parasitic capacitance Cp, so the stacked difference misses −VREF by about VREF·Cp/(2C + Cp), and the stack multiplies that by the gain. The dark code is therefore a pedestal that grows with the gain and with every femtofarad on the floating nodes, and one reset code cannot put it at the same place at every gain. kc_sar holds one DAC reset code per gain, set from the ends bench on the extracted network at tt, so that a dark pixel reads between 16 and 32 at every gain and corner (rows dark_unclipped, dark_0db and dark_minus6). Sixteen codes are three column-offset sigmas: the offset row's sigma of 2.54 mV is 5.2 codes at 0 dB, and the comparator's offset is the same number of codes at every gain. The bound was 14 codes until the low-threshold comparator inputs raised the column offset from 2.13 mV. The reset code is the same in normal and test mode, and TCODE is loaded only after the reset has opened, so the test threshold still lies where the normal-mode transition into TCODE does.
 
 | gain | reset code |
 |---|---|
-| −6 dB | 514 |
-| 0 dB | 487 |
-| +6 dB | 409 |
+| −6 dB | 526 |
+| 0 dB | 494 |
+| +6 dB | 372 |
 
 ## DAC units
 

@@ -27,7 +27,7 @@ While RST is high the bits hold the reset code of the frame's gain and both top 
 | MSB units | 11 x 11 um, 249 fF | 0.25 % sigma a unit from the kit's 2.8 %/sqrt(um²), so that every one of 400 fixed-seed columns keeps abs(DNL) below 1 LSB (doc/design.md, section "DAC units") |
 | LSB units | 4 x 4 um, 34 fF | the bridge divides their errors by about 7 |
 | bridge | 12.55 x 12.69 um, 326 fF | sized from the extracted units and LOW load (doc/design.md, section "Bridge") |
-| match capacitors | 12.72 and 25 um, 331 fF and 1.27 pF | 0 dB against −6 dB and +6 dB against 0 dB stacking losses, from the gain bench on the extracted network (doc/notes/converter-extracted-gain.md) |
+| match capacitors | 12.72 and 29.55 um, 331 fF and 1.77 pF | 0 dB against −6 dB and +6 dB against 0 dB stacking losses, from the gain bench on the extracted network; the +6 dB one centred on the three corners (doc/notes/converter-extracted-gain.md, doc/notes/converter-gain-centring.md) |
 | bit 9 switches | 4/0.15 um | 4 pF settle within a few ns of the 31 ns low half |
 | bits 8 to 5 | 2, 1, 0.5, 0.42 um | half the width for half the charge |
 | LSB bits | 0.42 um | the bridge divides their load |
@@ -35,7 +35,7 @@ While RST is high the bits hold the reset code of the frame's gain and both top 
 
 ## Layout
 
-layout/kc_dac.tcl draws the block with Magic's device generators (make layout writes build/layout/kc_dac.gds). It is 245.06 x 99.30 um (24,334 um²). The MSB array is an 8 x 4 core of units and one dummy inside a ring of dummies, with bits 9 to 6 centred on the array and bit 5 half a pitch off, paired with the dummy. The LSB core and the bridge share a second ring of dummies, and the match capacitors sit above it among dummies. Every unit's bottom plate has the same via and strap to its bit track, and the switches run in a row along the bottom edge. The script stops if a dummy is not tied to VSSA, because LVS drops dummies with both plates on one net and would not see one left floating.
+layout/kc_dac.tcl draws the block with Magic's device generators (make layout writes build/layout/kc_dac.gds). It is 245.06 x 102.10 um (25,021 um²). The MSB array is an 8 x 4 core of units and one dummy inside a ring of dummies, with bits 9 to 6 centred on the array and bit 5 half a pitch off, paired with the dummy. The LSB core and the bridge share a second ring of dummies, and the match capacitors sit above it among dummies. The +6 dB match capacitor's slot is five sites by six, one more each way than the 25 um capacitor needed. Every unit's bottom plate has the same via and strap to its bit track, and the switches run in a row along the bottom edge. The script stops if a dummy is not tied to VSSA, because LVS drops dummies with both plates on one net and would not see one left floating.
 
 The extracted netlist puts 39.0 fF on TOP (34.6 fF of it to VSSA) and 17.7 fF on LOW, besides the units. Magic's sky130A rules also count metal4 over metal3 inside every MIM unit as wiring in parallel with the device, about 4.5 % of each unit. The capm layer screens those metals in silicon, so this is most likely counted twice, but it scales every unit alike and the bridge is sized against the netlist as extracted.
 

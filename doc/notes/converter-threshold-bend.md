@@ -14,6 +14,6 @@ With every plate node saved, the sum VPP + VNN before each decision read 0.509 t
 
 Attempt 2, rejected: input devices of half the area (9/0.5, pfet_01v8) halved the kick steps, but the threshold still spanned −16.5 to +10.3 mV and the error read 2.25 LSB at ss_cold. The kick is not the cause.
 
-Attempt 3, kept: low-threshold inputs, so that both pairs start together. In the convert bench at ss_cold the error read 0.63 LSB with 18/0.5 nfet_01v8_lvt inputs, 0.82 LSB with 22/0.7, 1.12 LSB with 16/1 and 0.82 LSB with 20/0.75. The kit's pfet_01v8_lvt matches worse than pfet_01v8 (13.9 mV·um in the wide bins against 5.86), so the size was chosen for the two comparator rows: 20/0.75 gave an offset sigma of 5.28 mV over the 20 fixed-seed samples (limit 5.9) and 24.08 fF of reset load at ss_cold (limit 25), where 22/0.7 gave 5.23 mV and 24.82 fF and 16/1 gave 5.03 mV and 25.3 fF. With 20/0.75 the convert bench read 0.83 LSB at tt, 0.82 at ss_cold and 1.17 at ff_hot, and the comparator's delay at 0.1 mV fell to about 5.3 ns at ss_cold.
+Attempt 3, kept: low-threshold inputs, so that both pairs start together. In the convert bench at ss_cold the error read 0.63 LSB with 18/0.5 nfet_01v8_lvt inputs, 0.82 LSB with 22/0.7, 1.12 LSB with 16/1 and 0.82 LSB with 20/0.75. The kit's pfet_01v8_lvt matches worse than pfet_01v8 (13.9 mV·um in the wide bins against 5.86), so the size was chosen for the two comparator rows: 20/0.75 gave an offset sigma of 5.28 mV over the 20 fixed-seed samples (limit 5.9) and 24.08 fF of reset load at ss_cold (limit 25), where 22/0.7 gave 5.23 mV and 24.82 fF and 16/1 gave 5.03 mV and 25.3 fF. With 20/0.75 the convert bench read 0.83 LSB at tt, 0.82 at ss_cold and 1.17 at ff_hot, and the comparator's delay at 0.1 mV fell to about 5.3 ns at ss_cold. With the comparator's foot pass pair of R19 added, the CI run recorded in the README read 0.46, 0.81 and 0.83 LSB, and stack_kick 0.38, 0.37 and 0.07 mV.
 
 Runs: `signoff sim signoff/keelcolumn.toml convert --corner ss_cold` (and tt, ff_hot) on scratch copies of the project with the convert deck also writing VPP, VNN, VDACP, VDACN, CMPCLK and the comparator output, read by a short script that brackets the threshold from the ten decisions of each frame; `signoff sim signoff/keelcolumn.toml comparator --corner tt,ss_cold,ff_hot` and `comparator_offset --corner tt --samples 20` for each input size. The scratch copies were not kept.
