@@ -132,7 +132,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - misses conversion at ss_cold
      - Stack switches of low threshold (mid 8/0.15, base1 and six 4/0.15) with a fast gate driver, the same on both sides. A second term was found on the way: the stacked pair's common mode lies 8 to 21 mV above the DAC pair's, and with pfet_01v8 inputs the pair at the lower common mode dominated the decision, so the threshold followed that difference along a curve. The comparator's inputs are now pfet_01v8_lvt 20/0.75 (doc/notes/converter-threshold-bend.md).
      - conversion at every corner on the extracted network; own row stack_kick (benches/stackkick.sp: spread of the VNN step at one code less the VPP step at the mirrored code, over five levels, limit 0.49 mV for a 0.5 LSB bend)
-     - conversion met at every corner (0.46, 0.81 and 0.83 LSB at tt, ss_cold and ff_hot in the CI run recorded in the README); stack_kick met (0.38, 0.37 and 0.07 mV), against 2.84, 17.90 and 1.65 mV on the earlier sampler in `signoff sim` runs
+     - conversion met at every corner (0.46, 0.81 and 0.83 LSB at tt, ss_cold and ff_hot in the CI run recorded in the README); stack_kick met (0.38, 0.37 and 0.07 mV), against 2.84, 17.90 and 1.65 mV on the earlier sampler in `signoff sim` runs; at the crossing ss_hot_low stack_kick reads 2.40 mV (pending) while conversion reads 1.08 LSB
    * - R19
      - The range check at about −420 mV discharges only the winning latch foot, and the feet stay apart while CLK is low, so the next decision's threshold moves 0.9 to 2.0 mV towards the last one. Test-mode frames near the threshold counted 0 or 9.
      - a tester reads 1 to 2 LSB high; a code-dependent error at the MSB

@@ -17,7 +17,7 @@ keelcolumn is a 10-bit, 1 MS/s column-parallel SAR converter for a CMOS image se
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (which runs `signoff run` on every configuration in signoff/) on a fresh clone of commit 5067f7f with an empty HOME (12 min 55 s of wall time, 83 CPU-minutes; section Time). The sampler, bootstrap and DAC were simulated from their extracted layouts (capacitance only) in every converter bench, and the comparator and the kit cells at the logic boundary from their SPICE netlists. The source column says which. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). After that run only documents, the description of row booster_vgs and the reasons in signoff/pending changed.
+Every figure below comes from one run of `.ci/run` (which runs `signoff run` on every configuration in signoff/) on a fresh clone of commit 706b5f2 with an empty HOME (11 min 46 s of wall time, 80 CPU-minutes; section Time). The sampler, bootstrap and DAC were simulated from their extracted layouts (capacitance only) in every converter bench, and the comparator and the kit cells at the logic boundary from their SPICE netlists. The source column says which. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). After that run only documents, the reasons in signoff/pending and the crossings configuration (not run by CI) changed.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
@@ -27,10 +27,10 @@ Every figure below comes from one run of `.ci/run` (which runs `signoff run` on 
 | cds_columns, the same over 5 fixed-seed samples | 2 LSB | 0 to 1 | | | extracted | met |
 | first_frame, first frame against a later one at DeltaV 0.45 V (R11) | 1 LSB | 1 | 0 | 0 | extracted | met |
 | gain_plus6, +6 dB against twice 0 dB | 2.5 % | 0.34 | 2.37 | 1.82 | extracted | met |
-| gain_minus6, −6 dB against half of 0 dB | 2.5 % | 1.01 | 0.34 | 0.33 | extracted | met |
+| gain_minus6, −6 dB against half of 0 dB | 2.5 % | 1.01 | 0.34 | 0.99 | extracted | met |
 | offset, sigma of 20 fixed-seed samples | 4 mV | 2.54 | | | extracted | met |
-| test_threshold at code 341 | 1 LSB | 0 | 0 | 0 | extracted | met |
-| power, analog with VREF and VCM | 30 uW | 9.80 | | | extracted | met |
+| test_threshold at code 341 | 1 LSB | 0 | 0 | 0.17 | extracted | met |
+| power, analog with VREF and VCM | 30 uW | 9.69 | | | extracted | met |
 | noise at +6 dB | 450 uV | | | | | pending: the error model is not built |
 | model_agreement | 1 LSB | | | | | pending: the error model is not built |
 | dnl, inl, sndr (stretch) | 0.7 LSB, 1.5 LSB, 54 dB | | | | | pending: the error model is not built |
@@ -41,9 +41,9 @@ Every figure below comes from one run of `.ci/run` (which runs `signoff run` on 
 | comparator_memory, threshold after +0.4 V against after −0.4 V (R19) | 0.1 mV | 0.001 | 0.002 | 0.005 | schematic | met |
 | stack_kick, mirrored kick steps on the 0 dB stack (R18) | 0.49 mV | 0.38 | 0.37 | 0.07 | extracted | met |
 | overrange, +6 dB at DeltaV 1.0 V (R4) | 1023 | 1023 | 1023 | 1023 | extracted | met |
-| dark_unclipped, +6 dB at DeltaV 0 (R15) | 14 to 32 | 26 | 20 | 25 | extracted | met |
-| dark_0db, 0 dB at DeltaV 0 (R15) | 14 to 32 | 26 | 29 | 15 | extracted | met |
-| dark_minus6, −6 dB at DeltaV 0 (R15) | 14 to 32 | 25 | 28 | 16 | extracted | met |
+| dark_unclipped, +6 dB at DeltaV 0 (R15) | 16 to 32 | 26 | 20 | 25 | extracted | met |
+| dark_0db, 0 dB at DeltaV 0 (R15) | 16 to 32 | 28 | 31 | 17 | extracted | met |
+| dark_minus6, −6 dB at DeltaV 0 (R15) | 16 to 32 | 26 | 29 | 17 | extracted | met |
 | top_in_range, +6 dB at DeltaV 0.225 V | 900 to 1022 | 920 | 926 | 918 | extracted | met |
 | booster_vgs, switch gate above VIN while tracking (R4) | 2.0 V | 1.69 | 1.53 | 1.84 | extracted | met |
 | device_stress_v, largest terminal pair (R10) | 1.98 V | 2.03 | 1.88 | 2.22 | extracted | missed, pending |
@@ -52,9 +52,9 @@ Every figure below comes from one run of `.ci/run` (which runs `signoff run` on 
 | dac_carry, kc_dac alone, code 31 to 32 | 0.5 to 1.5 LSB | 1.02 | 0.83 | 1.22 | extracted | met |
 | sampler_k0, kc_sampler alone, stacked slope at 0 dB | 0.9 to 1.0 | 0.914 | 0.940 | 0.906 | extracted | met |
 
-The gain rows print absolute values; the signed errors are in section Gain on the extracted network. The same run converted the eight 0 dB levels (1/16 to 15/16 of full scale) at tt to codes 88, 212, 336, 460, 584, 707, 831 and 955 (90 to 952 at ss_cold, 81 to 963 at ff_hot). The three drawn blocks passed DRC (KLayout and Magic, zero errors) and LVS, and the planted faults were caught: the SIG booster returned to VDDA (row booster_vgs, 2.41 to 2.96 V) and one unit of C1 drawn 10 % short (LVS of kc_sampler). The verdict of keelcolumn was SIGNOFF OPEN, every unmet row standing in signoff/pending, and the three block configurations gave SIGNOFF PASS.
+The gain rows print absolute values; the signed errors are in section Gain on the extracted network. The same run converted the eight 0 dB levels (1/16 to 15/16 of full scale) at tt to codes 90, 214, 338, 462, 586, 709, 833 and 957 (92 to 954 at ss_cold, 83 to 965 at ff_hot). The three drawn blocks passed DRC (KLayout and Magic, zero errors) and LVS, and the planted faults were caught: the SIG booster returned to VDDA (row booster_vgs, 2.41 to 2.96 V) and one unit of C1 drawn 10 % short (LVS of kc_sampler). The verdict of keelcolumn was SIGNOFF OPEN, every unmet row standing in signoff/pending, and the three block configurations gave SIGNOFF PASS.
 
-The rows conversion, gain_plus6, dark_unclipped, top_in_range and junction_forward_v, missed in the CI run of commit 181e0af, are met since the stack switches and the comparator's inputs were repaired (design review R18 to R20, doc/notes/converter-threshold-bend.md and doc/notes/converter-gain-centring.md). The margin of gain_plus6 is small at ss_cold (2.37 % against 2.5 %), and comparator_cl (24.1 fF against 25) and comparator_offset (5.46 mV against 5.9) are close to their limits with the low-threshold inputs.
+The rows conversion, gain_plus6, dark_unclipped, top_in_range and junction_forward_v, missed in the CI run of commit 181e0af, are met since the stack switches and the comparator's inputs were repaired (design review R18 to R20, doc/notes/converter-threshold-bend.md and doc/notes/converter-gain-centring.md). The margin of gain_plus6 is small at ss_cold (2.37 % against 2.5 %), the dark rows keep one code of margin at 0 dB, and comparator_cl (24.1 fF against 25) and comparator_offset (5.46 mV against 5.9) are close to their limits with the low-threshold inputs. The lower bound of the dark rows rose from 14 to 16 codes with the column offset (doc/design.md, Dark level). The run before it, of commit 5067f7f with the 0 dB and −6 dB reset codes two and one codes lower, gave the same row figures except the 0 dB codes (two lower), the dark codes at 0 and −6 dB, gain_minus6 at ff_hot (0.33 %), test_threshold at ff_hot (0) and power (9.80 uW); it took 12 min 55 s and 83 CPU-minutes.
 
 ## Drawn blocks
 
@@ -64,18 +64,18 @@ The rows conversion, gain_plus6, dark_unclipped, top_in_range and junction_forwa
 | kc_bootstrap | 42.12 um | 22.60 um | 952 um² | signoff/kc_bootstrap.toml |
 | kc_dac | 245.06 um | 102.10 um | 25,021 um² | signoff/kc_dac.toml |
 
-The areas are the sign-off's figures of the same CI run. The converter holds two samplers, two boosters and two DACs. Each block is drawn by its own script in layout/ with Magic's device generators (make layout), and doc/figures holds a picture of each; the pictures were drawn from the layouts of commit 181e0af and were not redrawn after the stack switches and the +6 dB match capacitor grew.
+The areas are the sign-off's figures of the same CI run. The converter holds two samplers, two boosters and two DACs. Each block is drawn by its own script in layout/ with Magic's device generators (make layout), and doc/figures holds a picture of each (scripts/plot_layout.py, make plots), drawn from the layouts of the results table.
 
 ## Gain on the extracted network
 
 model/kcmodel/extracted.py reads the extracted DAC and sampler netlists and runs the charge model of the stacking order on them: every wiring and device capacitance between plate nets, the comparator's 22 fF reset load on the output, the MIM devices scaled to each corner's area capacitance (the kit's 2.23, 2.00 and 1.78 fF/um² at high, typical and low capacitance) while the extracted wiring stays fixed, and no transistor junctions, switch charge, comparator kick or tracking loss.
 
-Signed gain errors with the drawn match capacitors, the equations from `python3 -m kcmodel.extracted ../build/extracted/kc_dac.spice ../build/extracted/kc_sampler.spice` in model/ (netlists from `signoff extract signoff/keelcolumn.toml kc_dac kc_sampler` of commit 5067f7f's layouts), the bench from the codes of the CI run of the results table:
+Signed gain errors with the drawn match capacitors, the equations from `python3 -m kcmodel.extracted ../build/extracted/kc_dac.spice ../build/extracted/kc_sampler.spice` in model/ (netlists from `signoff extract signoff/keelcolumn.toml kc_dac kc_sampler` of the layouts of the results table), the bench from the codes of the CI run of the results table:
 
 | gain | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | −6 dB | stacking equations, extracted capacitances | −0.23 % | −0.59 % | +0.18 % |
-| −6 dB | gain bench, extracted network | +1.01 % | +0.34 % | +0.33 % |
+| −6 dB | gain bench, extracted network | +1.01 % | +0.34 % | +0.99 % |
 | +6 dB | stacking equations, extracted capacitances | +3.61 % | +4.95 % | +2.10 % |
 | +6 dB | gain bench, extracted network | +0.34 % | +2.37 % | −1.82 % |
 
@@ -83,7 +83,7 @@ The bench's +6 dB stack settles 3.3 % (tt), 2.6 % (ss_cold) and 3.9 % (ff_hot) b
 
 ## Simulation resolution
 
-Codes of a frame bench move with ngspice's time-step control, so the convert and cds benches were run at tt and ss_cold at several largest time steps, each corner of records/resolution.toml being a sign-off corner with the frame benches' maxstep parameter set (`make resolution` runs each bench at its CI step and four times finer; the other steps were run with `signoff sim records/resolution.toml BENCH --corner CORNER_stepNNNp`). The runs were made on the design of this README's results, outside CI, with other simulations beside them, so the CPU seconds are only a guide.
+Codes of a frame bench move with ngspice's time-step control, so the convert and cds benches were run at tt and ss_cold at several largest time steps, each corner of records/resolution.toml being a sign-off corner with the frame benches' maxstep parameter set (`make resolution` runs each bench at its CI step and four times finer; the other steps were run with `signoff sim records/resolution.toml BENCH --corner CORNER_stepNNNp`). The runs were made outside CI on commit 5067f7f, whose reset codes at 0 dB (492) lay two codes below the present ones, so each 0 dB code below reads about two codes lower than it would now. Other simulations ran beside them, so the CPU seconds are only a guide.
 
 Codes of the convert bench, eight 0 dB levels:
 
@@ -113,7 +113,7 @@ The converter holds no feedback amplifier and no self-biased block: every bias i
 ## Records outside CI
 
 - Comparator offset, 20 fixed-seed samples at the other corners, `signoff sim signoff/keelcolumn.toml comparator_offset --corner ss_cold,ff_hot --samples 20 -j 3` with the low-threshold inputs: sigma 5.37 mV at ss_cold and 6.24 mV at ff_hot. The row comparator_offset holds 5.9 mV at tt only (5.46 mV there), so at ff_hot the comparator's offset lies above the figure that the column-offset budget gives it. With the earlier pfet_01v8 inputs the same run read 3.51 and 3.55 mV.
-- Comparator bench at the corner crossings, `signoff sim crossings/keelcolumn-crossings.toml comparator --corner ss_hot_low,ff_cold_low -j 2` (ss, 85 C, 1.62 V with low R and C; ff, −20 C, 1.62 V with high R and C), low-threshold inputs: delay 4.94 and 3.77 ns at 0.1 mV, cl_reset_ff 23.0 and 23.1 fF, memory 0.0025 and 0.0062 mV, energy 0.34 and 0.30 pJ a decision. The converter benches were not run at the crossings with this design; the offset bench's crossing runs below are of commit 6144c6f.
+- Comparator bench at the corner crossings, `signoff sim crossings/keelcolumn-crossings.toml comparator --corner ss_hot_low,ff_cold_low -j 2` (ss, 85 C, 1.62 V with low R and C; ff, −20 C, 1.62 V with high R and C), low-threshold inputs: delay 4.94 and 3.77 ns at 0.1 mV, cl_reset_ff 23.0 and 23.1 fF, memory 0.0025 and 0.0062 mV, energy 0.34 and 0.30 pJ a decision. The stack-kick and convert benches of the repaired converter at the same crossings (`signoff sim crossings/keelcolumn-crossings.toml stackkick` and `convert`, commit 706b5f2 but for the crossings file): conversion 1.08 LSB at ss_hot_low and 0.46 LSB at ff_cold_low (limit 2), and stack_kick 2.40 mV at ss_hot_low and 0.17 mV at ff_cold_low (limit 0.49). At ss_hot_low the spread is 0.48 mV at 2 ns and reaches 2.40 mV only at 4 ns, the bench's window there, where every level decided 1 and the latch had begun to regenerate, so the mirrored steps no longer match. The row is missed at that crossing and listed in signoff/pending (stackkick-crossing). The offset and bootstrap crossing runs below are of commit 6144c6f.
 - Column offset at the other corners, `signoff sim signoff/keelcolumn.toml offset --corner ss_cold,ff_hot --samples 20 -j 7` on commit 6144c6f (earlier comparator inputs): sigma 2.04 mV at ss_cold and 2.09 mV at ff_hot. It was not repeated with the low-threshold inputs.
 - DAC capacitor arrays over mismatch, `python3 -m kcmodel.mismatch 4 10 11` from model/ (400 fixed-seed columns, the kit model card's 2.8 %/sqrt(um²)): 63 %, 98.5 % and, with the corrected bridge, 100 % of columns keep abs(DNL) below 1 LSB with 4, 10 and 11 um MSB units.
 - Corner crossings of commit 6144c6f, from crossings/keelcolumn-crossings.toml: the bootstrap bench on the extracted block gave ron_ohm 249.6 and 109.0 (row limit 300) and vgs_min_v 1.479 and 1.507; the offset bench on the extracted sampler, bootstrap and DAC converted DeltaV 0.25 V at 0 dB to codes 505 and 507, with the booster's gate 1.51 and 1.53 V above VIN.
@@ -129,15 +129,17 @@ make check      # the tests, signoff run on every configuration in signoff/, and
 
 `make check` fails on SIGNOFF FAIL or ERROR. The sign-off command `signoff` is a tool that the project needs and does not contain; its last line is the verdict, and only SIGNOFF PASS is signed off. The Makefile installs numpy and pytest from PyPI into build/venv. `.ci/run` also installs make and python3-venv from Debian.
 
+`make resolution` runs the time-step record of section Simulation resolution (about 40 CPU-minutes), and `signoff sim crossings/keelcolumn-crossings.toml BENCH --corner ss_hot_low,ff_cold_low` a bench at the corner crossings; neither is part of CI.
+
 ## Time
 
-The CI run of the results table (commit 5067f7f, fresh clone, empty HOME, `bash .ci/run` with CI=true under /usr/bin/time) took 12 min 55 s of wall time and 83 CPU-minutes on 8 cores (4,944 s of user and 44 s of system time). Two simulations of the resolution record ran beside it for its first ten minutes. That is within the 30 minutes and 180 CPU-minutes that CI is meant to fit, so a 2-core machine of this kind should need about 45 minutes.
+The CI run of the results table (commit 706b5f2, fresh clone, empty HOME, `bash .ci/run` with CI=true under /usr/bin/time, nothing else running but a two-run simulation for its first two minutes) took 11 min 46 s of wall time and 80 CPU-minutes on 8 cores (4,762 s of user and 40 s of system time). The run of commit 5067f7f before it took 12 min 55 s and 83 CPU-minutes with two simulations beside it for its first ten minutes. That is within the 30 minutes and 180 CPU-minutes that CI is meant to fit, so a 2-core machine of this kind should need about 45 minutes.
 
 The earlier run of commit 181e0af took 40 min 18 s and 288 CPU-minutes. The frames cut since then are the project's own: the offset bench has one frame (its −6 dB dark frame and the row dark_minus6_columns left CI, signoff/pending dark-columns), the mismatch run of the CDS sweep has its own four-frame bench (cds_sweep) in place of the six-frame cds bench, and the test-mode search runs one frame at a time (7 or 8 frames a corner, 10 or 11 before), so the sign-off's own side-by-side runs no longer oversubscribe the cores. A frame costs about 25 s of CPU at tt on an idle core and 30 to 50 % more with every core busy. In a run of `signoff run signoff/keelcolumn.toml -j 8` on the earlier design with these benches, the offset bench's 20 samples and the test-mode search took the most CPU (811 and 752 s), then convert, cds_sweep, cds and gain. The cds bench now runs at a 0.125 ns largest step, which costs about 1.7 times its 0.5 ns run (section Simulation resolution).
 
 ## Test mode near the threshold
 
-In the CI run of the results table the testmode bench found the test-mode threshold at code 341 equal to the normal-mode transition at every corner (within its 0.2 LSB search). The test frames nearest the threshold counted 10 ones 0.03 to 0.04 mV above it and 0 the same distance below it at tt and ss_cold, so every decision of the ten agrees, where the run of commit 181e0af counted 9 (design review R19). At ff_hot the frame 0.032 mV (0.07 LSB) above the threshold counted 7: the decisions of one frame there spread over a few hundredths of a millivolt, which was not traced further; the frame below counted 0. The bench prints these counts as count_above and count_below.
+In the CI run of the results table the testmode bench found the test-mode threshold at code 341 equal to the normal-mode transition at tt and ss_cold and 0.17 LSB from it at ff_hot, within its 0.2 LSB search. At every corner the test frame nearest above the threshold counted 10 ones and the one nearest below it 0, so every decision of the ten agrees, where the run of commit 181e0af counted 9 at tt and ss_cold (design review R19). The bench prints these counts as count_above and count_below. In the run of commit 5067f7f the frame 0.032 mV (0.07 LSB) above the threshold at ff_hot counted 7, so near the threshold the ten decisions of one frame can still spread over a few hundredths of a millivolt at ff_hot; that was not traced further.
 
 ## Clock duty
 

@@ -99,8 +99,8 @@ ngspice has no periodic noise analysis, so the input-referred noise is an estima
 
 ## Kickback
 
-The kickback that each pair's channel charge puts on its sources cancels when both pairs sit at the same common mode. Near the ends of the code range the pairs split, and because the stack and plate capacitances differ a residual remains. With split tails it is almost proportional to the split (10 mV per volt of split at tt with 0.5 pF stacks, 15 mV per volt at ss_cold, and of the other sign with 1 pF stacks). It therefore acts as a gain error of 0.5 to 0.9 percent of the comparator's input that depends on the gain setting, and the error model must include it. comparator-kickback.md has the runs.
+These runs were made with the earlier pfet_01v8 inputs. The kickback that each pair's channel charge puts on its sources cancels when both pairs sit at the same common mode. Near the ends of the code range the pairs split, and because the stack and plate capacitances differ a residual remains. With split tails it is almost proportional to the split (10 mV per volt of split at tt with 0.5 pF stacks, 15 mV per volt at ss_cold, and of the other sign with 1 pF stacks). It therefore acts as a gain error of 0.5 to 0.9 percent of the comparator's input that depends on the gain setting, and the error model must include it. comparator-kickback.md has the runs.
 
 ## Not covered
 
-The cell is a schematic with no wire loads. Noise is the estimate above and not a transient result, and was not repeated with the tail clamps. The memory was first seen in the converter's test-mode frames, which were not rerun with the pass pair. The feet's highest voltages with the pass pair (1.47, 1.89 and 2.31 V at ss_cold, tt and ff_hot, against 1.58, 2.02 and 2.46 V without it) come from a scratch transient of decisions at ±0.4 V, not from the stress bench. Mismatch was run at tt only. The range-check extremes, the kickback sweeps and the input levels between 0 and 0.5 V other than the capacitance steps were run in scratch decks, not in the testbench. The testbench was run outside CI at the corner crossings (`signoff sim crossings/keelcolumn-crossings.toml comparator --corner ss_hot_low,ff_cold_low --samples 0 -j 2`). At ss, 85 C, 1.62 V with low R and C the delay was 6.53 ns, cl_reset_ff 14.0 fF, the energy 0.38 pJ a decision and the memory 0.006 mV. At ff, −20 C, 1.62 V with high R and C they were 5.93 ns, 14.6 fF, 0.35 pJ and 0.008 mV. Both ended the fine stage with one output toggle.
+The cell is a schematic with no wire loads. Noise is the estimate above and not a transient result, and was not repeated with the tail clamps or the low-threshold inputs. The feet's highest voltages with the pass pair (1.47, 1.89 and 2.31 V at ss_cold, tt and ff_hot, against 1.58, 2.02 and 2.46 V without it) come from a scratch transient of decisions at ±0.4 V with the earlier inputs, not from the stress bench. The offset over 20 fixed-seed samples was run at ss_cold and ff_hot outside CI (`signoff sim signoff/keelcolumn.toml comparator_offset --corner ss_cold,ff_hot --samples 20 -j 3`): sigma 5.37 and 6.24 mV, so at ff_hot it lies above the 5.9 mV that the row holds at tt. The range-check extremes, the kickback sweeps and the input levels between 0 and 0.5 V other than the capacitance steps were run in scratch decks with the earlier inputs, not in the testbench. The testbench was run outside CI at the corner crossings (`signoff sim crossings/keelcolumn-crossings.toml comparator --corner ss_hot_low,ff_cold_low -j 2`). At ss, 85 C, 1.62 V with low R and C the delay was 4.94 ns, cl_reset_ff 23.0 fF, the energy 0.34 pJ a decision and the memory 0.0025 mV. At ff, −20 C, 1.62 V with high R and C they were 3.77 ns, 23.1 fF, 0.30 pJ and 0.0062 mV. In the converter the test-mode frames nearest above the threshold counted 10 at every corner with the pass pair (README, Test mode near the threshold).

@@ -16,5 +16,7 @@ Each of these was found by the sign-off's DRC or LVS, or by reading the extracte
 | kc_sampler | met1.1 slivers | a 0.26 um strap on a 0.29 um gate pad | strap as wide as the pad |
 | kc_sampler | met3.6 | lone metal3 pads under the via stacks | 0.6 um square landings |
 | kc_sampler | two gate nets shorted | a driver's output riser landed on a switch's gate drop | drivers in two groups beside the switch row |
+| kc_sampler | met2.2 (m2.2), four places | the stack switches' fast driver with a 1/0.5 pull-up put the output riser 0.1 um from the inverter's metal2 output | 2/1 pull-up, the same strength with its drain strip 0.25 um further out |
+| kc_dac | the 1.77 pF +6 dB match capacitor (29.55 um) did not fit its 25.5 um slot | the slot of four sites by five bounds the side | a slot of five sites by six and one more row in the small-unit field |
 
 Magic's sky130A rules count metal4 over metal3 inside every MIM capacitor as wiring in parallel with the device (about 4.5 % of each unit). The capm layer screens those metals in silicon, so this is most likely counted twice. It is left as extracted, since it scales every unit alike.
