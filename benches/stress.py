@@ -6,7 +6,6 @@ then an over-range frame at +6 dB.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
 from frames import BenchDataError, frames, logic_level  # noqa: E402
+from runs import includes, run  # noqa: E402
 from stress import edges, flatten, judged, read_raw, subcircuits, worst  # noqa: E402
 
 CELLS = ("kc_sampler", "kc_dac", "kc_comparator")
@@ -86,16 +86,11 @@ def pixel():
 
 
 def deck(nodes):
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     saved = " ".join(f"v({node})" for node in sorted(nodes))
     stop = (START_NS + len(FRAMES) * FRAME_NS + 100) / 1000
     return "\n".join([
         "keelcolumn device voltages",
-        f".include {netlist}",
-        ".include logic.spice",
-        f".include {ROOT}/benches/frame_harness.spice",
-        # the header comes after the harness, so that a corner's maxstep replaces its default
-        f".include {header}",
+        *includes(),
         *(f"vgain{bit} GAIN{bit} 0 pwl({pulses([frame[2 - bit] for frame in FRAMES], '{vddd}')})"
           for bit in (2, 1, 0)),
         f"vpix PIXEL 0 pwl({pixel()})",
@@ -112,14 +107,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     found = devices(os.environ["SIGNOFF_NETLIST"])
     nodes = {node for device in found for node in (device.drain, device.gate, device.source, device.body)} - {"0"}
-    logic = (ROOT / "netlists" / "kc_logic.spice").read_text()
-    (folder / "logic.spice").write_text(re.sub(r"\$ROOT\b", str(ROOT), logic))
-    (folder / "stress.sp").write_text(deck(nodes))
-    with open(folder / "stress.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "stress.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "stress.log").read_text(errors="replace")
-    if done.returncode or re.search(r"(?m)^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", text):
-        raise BenchDataError(f"ngspice failed, see {folder / 'stress.log'}")
+    run(folder, "stress", deck(nodes))
 
     columns = read_raw(folder / "stress.raw")
     threshold = logic_level("SIGNOFF_VDDD")

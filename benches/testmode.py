@@ -5,8 +5,6 @@ frames run one after another, because signoff already runs other benches on ever
 """
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
 from frames import BenchDataError, frames, logic_level, read_table  # noqa: E402
+from runs import includes, run  # noqa: E402
 
 CODE = 341
 LSB = 0.5 / 1024
@@ -161,15 +160,10 @@ def measure(run_frame):
 
 
 def deck(level, test):
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     start, frame = 187.5, 1000.0
     return "\n".join([
         "keelcolumn testmode frame",
-        f".include {netlist}",
-        ".include logic.spice",
-        f".include {ROOT}/benches/frame_harness.spice",
-        # the header comes after the harness, so that a corner's maxstep replaces its default
-        f".include {header}",
+        *includes(),
         f".param test={test} tcode={CODE}",
         "vgain2 GAIN2 0 0", "vgain1 GAIN1 0 {vddd}", "vgain0 GAIN0 0 0",
         f"vpix PIXEL 0 pwl(0 {VRST} {start + 93.75}n {VRST} {start + 98.75}n {VRST - level:.7f}"
@@ -187,21 +181,12 @@ class Frames:
     def __init__(self, folder):
         self.folder, self.count = folder, 0
         self.counts = {}
-        logic = (ROOT / "netlists" / "kc_logic.spice").read_text()
-        self.logic = re.sub(r"\$ROOT\b", str(ROOT), logic)
         self.threshold = logic_level("SIGNOFF_VDDD")
 
     def run(self, level, test):
         place = self.folder / f"frame{self.count:03d}"
         self.count += 1
-        place.mkdir(parents=True, exist_ok=True)
-        (place / "logic.spice").write_text(self.logic)
-        (place / "frame.sp").write_text(deck(level, test))
-        with open(place / "run.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "frame.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
-        text = (place / "run.log").read_text(errors="replace")
-        if done.returncode or re.search(r"(?m)^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", text):
-            raise SearchError(f"ngspice failed in {place}")
+        run(place, "frame", deck(level, test))
         found = frames(read_table(place / "frames.txt"), self.threshold)
         if len(found) != 1:
             raise SearchError(f"{place}: {len(found)} strobes, one expected")
