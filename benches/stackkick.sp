@@ -190,7 +190,7 @@ let t_end = frame_start + 17*half_cycle
 set t_end = $&t_end
 set level = 1
 
-* a 0.125 ns largest step moved the figures by less than 0.05 mV
+* a 0.125 ns largest step moved mirror_spread_mv by less than 0.05 mV at tt and ss_cold (README)
 foreach code $codes
   alterparam code=$code
   reset

@@ -11,7 +11,7 @@ xoff G INB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * switch that the same edge opens has let go, so the stack settles early in its half cycle
 xinv_p INB IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
 xinv_n INB IN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-xon G INB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 ns into two 8 um gates and their track at ss_cold, twenty times the slow driver
+xon G INB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twenty times the slow driver: about 2 ns into two 8 um gates and their track at ss_cold by hand estimate
 xoff G INB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast turn-off, tens of ps
 .ends kc_sampler_gatefast
 

@@ -106,6 +106,8 @@ Codes of the cds bench (first frame, a later frame at DeltaV 0.45 V, then VRST 1
 
 Neither bench's codes settle to a single value. Each fourfold refinement of the convert bench moves the upper codes up by about one code, a gain of about 0.1 %, and leaves the fit error between 0.46 and 0.83 LSB, so the conversion rows (2 LSB after a gain and offset fit) do not depend on the step and the convert bench stays at 1 ns. The cds bench's codes at ss_cold stop moving from 0.125 ns down, so at ss_cold its CI step equals the step four times finer. At tt they do not settle: the first frame reads 0, 0, 1, 1 and 0 codes from the later frame at 0.5, 0.25, 0.125, 0.0625 and 0.03125 ns, and the later codes move by up to 2 between the steps. first_frame (at most 1 code) and cds_rejection (at most 2) are met at every step tried, and the cds bench runs at 0.125 ns in CI, where first_frame reads the larger of the two values that the finer steps give. The codes themselves therefore carry about one code of simulation uncertainty at every step tried, which signoff/pending lists (resolution-codes).
 
+The other rows of one code or a fraction of a millivolt were checked the same way on commit aac5e54. The testmode bench at a 0.25 ns largest step (`signoff sim records/resolution.toml testmode --corner tt_step250p`, and ss_cold, ff_hot), four times finer than its CI step, read test_threshold 0, 0 and 0.37 LSB at tt, ss_cold and ff_hot against 0, 0 and 0.17 LSB in CI, one step of its 0.2 LSB search apart at ff_hot, with counts of 10 above and 0 below the threshold at every corner. The stackkick bench at a 0.125 ns largest step (a scratch copy of the deck, which runs at 0.5 ns) read stack_kick 0.42 and 0.40 mV at tt and ss_cold against 0.38 and 0.37 mV in CI. The gain, ends and offset benches were not run at a finer step.
+
 ## Start-up and stability
 
 The converter holds no feedback amplifier and no self-biased block: every bias is a switch, a clocked comparator tail or an external reference, so no stability or start-up row applies. Every frame bench ramps the supplies and references from zero over 100 ns and releases RST_N at 150 ns, so its first frame is also the first after power-up. The offset bench has one frame, and its row booster_vgs (the sampling switches' gates above VIN while tracking, at every corner) shows that both boosters charge and track from that first frame; first_frame shows that the first frame after reset converts like a later one.

@@ -39,7 +39,7 @@ The P side samples VRST on C1 and VSIG on C2; the N side samples VSIG on C1 and 
 
 B1 of both sides is held at VSSA from the join (Φ3) through the range check and moves to BASE with the stack in half cycle 11, so the N side's input plates stack at 1.5·VREF − DeltaV/2, between 0.52 and 0.74 V in the 0 dB range. The N side's share state therefore lies VREF/2 below its final level, and at −6 dB, where the share state is the final one, B1 of the N side still moves to VREF in half cycle 11 before the first bit. Every switching step is ordered so that the plates on the far side of a moving plate's capacitors are held: S2 is held at VDDA by top2 while the tops join, B1 is held while S2 falls to BASE in the share step, and S2 is held by base2 while B1 of the N side rises to VREF. In the equalize half the base plates stay at BASE while mid and base2 take the input plates to BASE, and B1 of the N side is grounded only when the next frame starts.
 
-Every switch that carries stack charge on that side (mid, base1 and, at +6 dB, six) must conduct well there at 1.62 V and −20 C, because the comparator's kick is a charge and the step it leaves on VNN depends on the capacitance that VNN shows within the first nanoseconds of an evaluation. These switches are therefore low-threshold nfets (mid 8/0.15, base1 and six 4/0.15), which the kit's models put at about 0.8 kohm for mid at a source of 0.75 V at ss_cold, and their gates are driven by kc_sampler_gatefast, whose 2/1 pull-up brings them to VDDA within about 2 ns. The other switches keep the slow drivers. The P sampler has the same devices, so both sides show the comparator the same capacitance within an evaluation, independent of the code (row stack_kick, doc/notes/converter-threshold-bend.md). The stacked pair's common mode still lies 8 to 21 mV above the DAC pair's, because the plates' parasitic capacitance carries charge sampled at VRST and VDDA − VSIG onto both sides with the same sign, and the comparator's low-threshold inputs keep its threshold from following that difference (doc/kc_comparator.md, section Common mode).
+Every switch that carries stack charge on that side (mid, base1 and, at +6 dB, six) must conduct well there at 1.62 V and −20 C, because the comparator's kick is a charge and the step it leaves on VNN depends on the capacitance that VNN shows within the first nanoseconds of an evaluation. These switches are therefore low-threshold nfets (mid 8/0.15, base1 and six 4/0.15), which a DC run of the kit's models puts at about 0.8 kohm for mid at a source of 0.75 V at ss_cold, and their gates are driven by kc_sampler_gatefast, whose 2/1 pull-up is twenty times the slow drivers' and was sized by hand for a rise of about 2 ns (the old mid gate took 18 to 20 ns to reach 90 %). The other switches keep the slow drivers. The P sampler has the same devices, so both sides show the comparator the same capacitance within an evaluation, independent of the code (row stack_kick, doc/notes/converter-threshold-bend.md). The stacked pair's common mode still lies 8 to 21 mV above the DAC pair's (one convert run at ss_cold on the extracted network with the plate nodes saved, doc/notes/converter-threshold-bend.md), because the plates' parasitic capacitance carries charge sampled at VRST and VDDA − VSIG onto both sides with the same sign, and the comparator's low-threshold inputs keep its threshold from following that difference (doc/kc_comparator.md, section Common mode).
 
 ## Control signals
 

@@ -42,7 +42,7 @@ The inputs were pfet_01v8 of 18/0.5 um until the converter showed the common-mod
 
 ## Common mode
 
-The stacked pair and the DAC pair do not share a common mode. VDACP + VDACN is VREF, since both tops reset to VCM and move in opposite directions, while VPP + VNN exceeds it by 8 to 21 mV at ss_cold on the extracted network, because the floating plates' parasitic capacitance carries charge sampled at VRST and VDDA − VSIG onto both sides with the same sign. At the threshold pair one then sees +Δs/2 and pair two −Δs/2, with Δs the difference of the two sums, and the comparator weighs the pairs by their transconductance. With pfet_01v8 inputs the low pair dominated the early integration, so the threshold moved by about −Δs at low codes and +Δs at high codes along a curve, from −18 to +12 mV over the 0 dB range at ss_cold, and the converter's fit error read 2.4 LSB. With the low-threshold inputs the two pairs start together and the error reads 0.8 LSB at ss_cold (doc/notes/converter-threshold-bend.md). The kick alone does not cause the bend: halving the area of the earlier inputs halved the kick steps and left the threshold almost where it was.
+The stacked pair and the DAC pair do not share a common mode. VDACP + VDACN is VREF, since both tops reset to VCM and move in opposite directions, while VPP + VNN exceeded it by 8 to 21 mV at ss_cold in a convert run on the extracted network with the plate nodes saved (doc/notes/converter-threshold-bend.md), because the floating plates' parasitic capacitance carries charge sampled at VRST and VDDA − VSIG onto both sides with the same sign. At the threshold pair one then sees +Δs/2 and pair two −Δs/2, with Δs the difference of the two sums, and the comparator weighs the pairs by their transconductance. With pfet_01v8 inputs the low pair dominated the early integration, so the threshold moved by about −Δs at low codes and +Δs at high codes along a curve, from −18 to +12 mV over the 0 dB range at ss_cold, and the converter's fit error read 2.4 LSB. With the low-threshold inputs the two pairs start together and the error reads 0.81 LSB at ss_cold in the CI run recorded in the README. The kick alone does not cause the bend: halving the area of the earlier inputs halved the kick steps and left the threshold almost where it was.
 
 ## Offset measurement
 

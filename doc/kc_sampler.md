@@ -27,7 +27,7 @@ kc_sampler is one side of the sampling network: C1 and C2 in halves I and II, ea
 | mid | 8/0.15, low Vt | on the N side it stacks at 0.52 to 0.74 V, where a 1/0.15 nfet gave 58 kohm at ss_cold; about 0.8 kohm here, so VNN shows the whole stack within an evaluation |
 | base1, six | 4/0.15, low Vt | in the stack path with mid, base1 from VREF on the N side |
 | gate drivers | on device l = 4 (nmos l = 8 for the pmos switches) | slow turn-on and fast turn-off, so every switch breaks before the next makes |
-| drivers of mid, base1 and six (kc_sampler_gatefast) | pull-up 2/1 | the stack switches' gates reach VDDA within about 2 ns at ss_cold, still well after the switches that the same edge opens have let go |
+| drivers of mid, base1 and six (kc_sampler_gatefast) | pull-up 2/1 | twenty times the slow pull-up, for a rise of about 2 ns into the stack switches' gates at ss_cold (hand estimate, not simulated on its own), still well after the switches that the same edge opens have let go |
 
 ## Layout
 

@@ -6,7 +6,7 @@ On the extracted network the convert bench read 3.5 LSB at ss_cold (limit 2) in 
 
 In the stack state the N side's input plates sit at 1.5·VREF − DeltaV/2, 0.52 to 0.74 V. The 1/0.15 mid nfet (gate at VDDA, bulk at VSSA) is near threshold there at ss_cold: a DC run of the kit's models gave 58 kohm for it at a source of 0.75 V and 1.5 kohm for a 4 um low-threshold nfet. VNN therefore showed the comparator a capacitance that depended on the code within the first nanoseconds of an evaluation, and the kick left a code-dependent step on it.
 
-Fix, kept (attempt 1): mid is an 8/0.15 nfet_01v8_lvt, base1 and six 4/0.15 nfet_01v8_lvt, and their gates are driven by a driver with a 2/1 pull-up (kc_sampler_gatefast), so the gates reach VDDA within about 2 ns instead of 18 to 20 ns. The P and N sides use the same cell. In the convert bench at ss_cold the kick steps four nanoseconds into an evaluation became 4.4 to 5.4 mV on VPP and 4.6 to 5.5 mV on VNN, mirror-symmetric across the range, where they had been about 6 mV and 10 to 24 mV. The error fell to 2.42 LSB at ss_cold but rose to 1.67 LSB at tt (1.32 before), and the threshold still spanned −18.0 to +11.8 mV over the eight levels at ss_cold. The row stack_kick, from benches/stackkick.sp, read 2.84, 17.90 and 1.65 mV at tt, ss_cold and ff_hot on the old sampler and 0.59, 0.71 and 0.06 mV with this fix and the old comparator inputs.
+Fix, kept (attempt 1): mid is an 8/0.15 nfet_01v8_lvt, base1 and six 4/0.15 nfet_01v8_lvt, and their gates are driven by a driver with a 2/1 pull-up (kc_sampler_gatefast), sized by hand for a rise of about 2 ns where the old mid gate took 18 to 20 ns to reach 90 %; the new rise was not simulated on its own. The P and N sides use the same cell. In the convert bench at ss_cold the kick steps four nanoseconds into an evaluation became 4.4 to 5.4 mV on VPP and 4.6 to 5.5 mV on VNN, mirror-symmetric across the range, where they had been about 6 mV and 10 to 24 mV. The error fell to 2.42 LSB at ss_cold but rose to 1.67 LSB at tt (1.32 before), and the threshold still spanned −18.0 to +11.8 mV over the eight levels at ss_cold. The row stack_kick, from benches/stackkick.sp, read 2.84, 17.90 and 1.65 mV at tt, ss_cold and ff_hot on the old sampler and 0.59, 0.71 and 0.06 mV with this fix and the old comparator inputs.
 
 ## Second cause: the common mode of the stack against that of the DAC
 
