@@ -17,7 +17,7 @@ keelcolumn is a 10-bit, 1 MS/s column-parallel SAR converter for a CMOS image se
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (which runs `signoff run` on every configuration in signoff/) on a fresh clone of commit 706b5f2 with an empty HOME (11 min 46 s of wall time, 80 CPU-minutes; section Time). The sampler, bootstrap and DAC were simulated from their extracted layouts (capacitance only) in every converter bench, and the comparator and the kit cells at the logic boundary from their SPICE netlists. The source column says which. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). After that run only documents, the pictures, the reasons and the project's own keys in signoff/pending and the crossings configuration (not run by CI) changed, and `.ci/run` on a fresh clone of the resulting commit aac5e54 (empty HOME, CI=true) gave the same figure for every row in 12 min 31 s and 83 CPU-minutes.
+Every figure below comes from one run of `.ci/run` (which runs `signoff run` on every configuration in signoff/) on a fresh clone of commit 706b5f2 with an empty HOME (11 min 46 s of wall time, 80 CPU-minutes; section Time). The sampler, bootstrap and DAC were simulated from their extracted layouts (capacitance only) in every converter bench, and the comparator and the kit cells at the logic boundary from their SPICE netlists. The source column says which. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). After that run only documents, the pictures, the reasons and the project's own keys in signoff/pending and the crossings configuration (not run by CI) changed, and `.ci/run` on fresh clones of the resulting commit aac5e54 and, after the command benches' shared runner (benches/post/runs.py) and the finer-step records, of commit 305f19b (empty HOME, CI=true) gave the same figure for every row, in 12 min 31 s and 83 CPU-minutes and in 12 min 36 s and 86 CPU-minutes.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
