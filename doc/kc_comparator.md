@@ -89,13 +89,24 @@ The same testbench on the cell without the pass pair (earlier inputs) read a mem
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the input-referred noise is an estimate from .noise. A scratch deck holds CLK high and tail_gate low, biases both first-stage nodes at 0.5 V through 1 GH inductors with the inputs at 0.25 V, and reads the noise at v(first_x, first_y) referred to VPP. The first stage integrates its noise current for a time T, so the density is weighted by sinc^2(pi f T) and integrated from 1 kHz to 100 GHz. T is the time from CLK rising to first_x crossing 0.5 V in a transient with a 0.1 mV input. The latch's own noise, divided by the first-stage gain of about 7, is left out. These estimates were made with the earlier pfet_01v8 inputs, before the tail clamps and the pass pair were added, and were not repeated with the low-threshold inputs.
+ngspice has no periodic noise analysis, so the input-referred noise is an estimate from .noise, made by benches/post/comparator_noise.py at one corner. Its first deck is a transient with the testbench's clock buffer, floating sources and output load, all inputs at 0.25 V and a differential input of −0.1, +0.1 and −0.1 mV in three evaluations. In the second and third evaluations it measures how long the mean of first_x and first_y takes to rise from VSSA to the trip level, the threshold voltage that the kit's model gives a copy of the 2/1 foot device at that corner, because the latch starts to regenerate once the feet conduct. The integration time T is that of a ramp at the rate seen between 10 % and 100 % of the trip level, and the shorter of the two evaluations is kept. It does not count the first nanosecond after the clock edge, in which the tails lift the pairs' sources from the clamp level and no input current flows, because counting it would read the noise low.
 
-| corner | white density | T | noise estimate |
+The second deck holds CLK high, both latch nodes at VDDA and both first-stage nodes at the trip level through 1 GH inductors, so the tails are on and an operating point exists. It reads v(first_x, first_y) referred to the differential input, driven a quarter on each input. The density is weighted by sinc^2(pi f T) and integrated from 1 Hz to 100 GHz, which is S/(2T) for a white density S. The latch's own noise, divided by the first-stage gain, is left out.
+
+| figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| tt | 20.1 nV/rtHz | 1.76 ns | 0.33 mV rms |
-| ss_cold | 22.7 nV/rtHz | 3.17 ns | 0.28 mV rms |
-| ff_hot | 19.9 nV/rtHz | 1.24 ns | 0.39 mV rms |
+| trip level (V) | 0.606 | 0.662 | 0.540 |
+| integration time T (ns) | 0.672 | 1.34 | 0.404 |
+| clock edge to trip level (ns) | 1.77 | 3.31 | 1.17 |
+| density at 1 kHz (nV/rtHz) | 163 | 164 | 164 |
+| density at 1 MHz (nV/rtHz) | 19.9 | 20.6 | 20.5 |
+| density at 100 MHz (nV/rtHz) | 18.3 | 19.1 | 19.0 |
+| density at 1 GHz (nV/rtHz) | 17.0 | 18.0 | 17.1 |
+| noise over T (uV rms) | 476 | 362 | 601 |
+| density at 100 MHz alone, S/(2T) (uV rms) | 500 | 368 | 667 |
+| noise over the time from the clock edge (uV rms) | 304 | 234 | 380 |
+
+The figures come from `signoff sim signoff/keelcolumn.toml comparator_noise --corner tt --samples 0 -j 1` and the same at ss_cold and ff_hot, on the cell with the low-threshold inputs, the tail clamps and the pass pair. A run takes about 4 s of CPU. At ff_hot the estimate reaches the comparator's share of the noise budget (0.6 mV rms at its input). Above about 1 GHz the gate-drain capacitance of the input devices feeds the input through to the first-stage nodes, and .noise counts that as gain, so the density falls there. The density at 100 MHz taken as white gives the higher figures of the table. Flicker noise adds about 27 uV rms in quadrature at every corner. The earlier estimate with the 18/0.5 pfet_01v8 inputs, timed from the clock edge to first_x at 0.5 V and integrated from 1 kHz, read 0.33, 0.28 and 0.39 mV.
 
 ## Kickback
 
@@ -103,4 +114,4 @@ These runs were made with the earlier pfet_01v8 inputs. The kickback that each p
 
 ## Not covered
 
-The cell is a schematic with no wire loads. Noise is the estimate above and not a transient result, and was not repeated with the tail clamps or the low-threshold inputs. The feet's highest voltages with the pass pair (1.47, 1.89 and 2.31 V at ss_cold, tt and ff_hot, against 1.58, 2.02 and 2.46 V without it) come from a scratch transient of decisions at ±0.4 V with the earlier inputs, not from the stress bench. The offset over 20 fixed-seed samples was run at ss_cold and ff_hot outside CI (`signoff sim signoff/keelcolumn.toml comparator_offset --corner ss_cold,ff_hot --samples 20 -j 3`): sigma 5.37 and 6.24 mV, so at ff_hot it lies above the 5.9 mV that the row holds at tt. The range-check extremes, the kickback sweeps and the input levels between 0 and 0.5 V other than the capacitance steps were run in scratch decks with the earlier inputs, not in the testbench. The testbench was run outside CI at the corner crossings (`signoff sim crossings/keelcolumn-crossings.toml comparator --corner ss_hot_low,ff_cold_low -j 2`). At ss, 85 C, 1.62 V with low R and C the delay was 4.94 ns, cl_reset_ff 23.0 fF, the energy 0.34 pJ a decision and the memory 0.0025 mV. At ff, −20 C, 1.62 V with high R and C they were 3.77 ns, 23.1 fF, 0.30 pJ and 0.0062 mV. In the converter the test-mode frames nearest above the threshold counted 10 at every corner with the pass pair (README, Test mode near the threshold).
+The cell is a schematic with no wire loads. Noise is the estimate above, not a transient result, and was taken with all inputs at 0.25 V only. The feet's highest voltages with the pass pair (1.47, 1.89 and 2.31 V at ss_cold, tt and ff_hot, against 1.58, 2.02 and 2.46 V without it) come from a scratch transient of decisions at ±0.4 V with the earlier inputs, not from the stress bench. The offset over 20 fixed-seed samples was run at ss_cold and ff_hot outside CI (`signoff sim signoff/keelcolumn.toml comparator_offset --corner ss_cold,ff_hot --samples 20 -j 3`): sigma 5.37 and 6.24 mV, so at ff_hot it lies above the 5.9 mV that the row holds at tt. The range-check extremes, the kickback sweeps and the input levels between 0 and 0.5 V other than the capacitance steps were run in scratch decks with the earlier inputs, not in the testbench. The testbench was run outside CI at the corner crossings (`signoff sim crossings/keelcolumn-crossings.toml comparator --corner ss_hot_low,ff_cold_low -j 2`). At ss, 85 C, 1.62 V with low R and C the delay was 4.94 ns, cl_reset_ff 23.0 fF, the energy 0.34 pJ a decision and the memory 0.0025 mV. At ff, −20 C, 1.62 V with high R and C they were 3.77 ns, 23.1 fF, 0.30 pJ and 0.0062 mV. In the converter the test-mode frames nearest above the threshold counted 10 at every corner with the pass pair (README, Test mode near the threshold).
