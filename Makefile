@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic python layout convert test check resolution plots clean
+.PHONY: all logic python layout convert flow test check resolution plots clean
 
 all: logic python layout
 
@@ -39,6 +39,10 @@ build/layout/%.gds: layout/%.tcl
 
 convert: all
 	$(SIGNOFF) sim signoff/keelcolumn.toml convert --corner tt
+
+# kc_sar through the stock OpenROAD flow in build/flow, with its figures
+flow:
+	python3 benches/flow.py
 
 test: python
 	python -m pytest -q tests
