@@ -62,7 +62,10 @@ def worst_slack(text):
 
 def run(command, log, **options):
     with open(log, "w") as out:
-        done = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, **options)
+        try:
+            done = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, **options)
+        except OSError as error:
+            raise FlowError(f"{command[0]} could not be started: {error}") from None
     if done.returncode:
         raise FlowError(f"{command[0]} failed with exit code {done.returncode}, see {log}")
 

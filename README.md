@@ -122,14 +122,14 @@ The converter holds no feedback amplifier and no self-biased block: every bias i
 
 ## Getting started
 
-On a machine with the SKY130 kit at $PDK_ROOT, ngspice 45 with its vlnggen script, Verilator, Magic, KLayout's Python module and the sign-off command:
+On a machine with the SKY130 kit at $PDK_ROOT, ngspice 45 with its vlnggen script, Verilator, Magic, KLayout and its Python module, OpenROAD, Yosys, OpenROAD-flow-scripts at $FLOW_HOME and the sign-off command:
 
 ```
 make convert    # builds the logic, the layouts and a Python environment, then converts the eight 0 dB levels at tt and prints the codes
 make check      # the tests, signoff run on every configuration in signoff/, and the open items; .ci/run calls this
 ```
 
-`make check` fails on SIGNOFF FAIL or ERROR. The sign-off command `signoff` is a tool that the project needs and does not contain; its last line is the verdict, and only SIGNOFF PASS is signed off. The Makefile installs numpy and pytest from PyPI into build/venv. `.ci/run` also installs make and python3-venv from Debian.
+`make check` fails on SIGNOFF FAIL or ERROR. The sign-off command `signoff` is a tool that the project needs and does not contain; its last line is the verdict, and only SIGNOFF PASS is signed off. The Makefile installs numpy and pytest from PyPI into build/venv. `.ci/run` also installs make, python3-venv, time and python3-yaml from Debian (the last two for the flow's Makefile). `make flow` takes kc_sar through the stock OpenROAD flow in build/flow and prints the figures of the flow rows (doc/kc_sar.md, section Implementation flow).
 
 `make resolution` runs the time-step record of section Simulation resolution (about 40 CPU-minutes), and `signoff sim crossings/keelcolumn-crossings.toml BENCH --corner ss_hot_low,ff_cold_low` a bench at the corner crossings; neither is part of CI.
 
@@ -153,6 +153,7 @@ On the schematic design of commit 2115a1f, one run of the cds bench with a 45 % 
 |---|---|
 | cells/ | kc_sampler, kc_bootstrap, kc_dac and kc_comparator, one subcircuit a file |
 | rtl/ | kc_sar.sv and its d_cosim wrapper |
+| flow/ | the stock flow's configuration and constraints for kc_sar, and the timing script of the flow bench |
 | netlists/ | the top level with the kit cells at the logic boundary and the estimated loads, and the logic's ngspice block |
 | benches/ | the benches, their frame harness and the measurement code of their figures |
 | layout/ | the layout scripts of kc_sampler, kc_bootstrap and kc_dac |
