@@ -66,12 +66,13 @@ resolution: all
 	  > $(RESOLUTION_OUT)/RUN.log 2>&1 || true' RUN < $(RESOLUTION_OUT)/runs
 	python benches/post/resolution.py table $(RESOLUTION_OUT)
 
-# the datasheet's transfer plot, from the convert runs of the last signoff run, and the layout pictures
+# the datasheet's transfer and linearity plots, from the convert and model runs of the last signoff run, and the layout pictures
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 plots: python layout
 	python -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
 	python scripts/plot_transfer.py $(foreach corner,tt ss_cold ff_hot,build/signoff/keelcolumn/spec/convert/$(corner)) doc/figures/transfer.png
+	python scripts/plot_linearity.py build/signoff/keelcolumn/spec/model/tt doc/figures/linearity.png
 	$(foreach cell,$(basename $(notdir $(LAYOUTS))),$(PYTHON_EXE) scripts/plot_layout.py build/layout/$(cell).gds doc/figures/$(cell)_layout.png &&) true
 
 clean:

@@ -66,7 +66,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - misses model_agreement
      - The charge model is written from charge conservation of this stacking order with every plate node's load (model/kcmodel).
      - model agreement at every corner
-     - the charge model exists and sizes the DAC; the agreement bench is not built yet (pending)
+     - the model bench compares the frame model (model/kcmodel/frame.py) with the transistors at the eight levels: 5, 6 and 6 LSB at tt, ss_cold and ff_hot after three recorded attempts (doc/notes/model-agreement.md), missed and pending
    * - S1
      - The +6 dB match capacitors shrink the DAC about code 512 while the stacked signal pivots at DeltaV = 0, so dark pixels below about 7 mV read 0 and full scale reads about 997.
      - misses dark range and full scale at +6 dB
@@ -78,7 +78,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - misses top codes in about 4 % of columns
      - Thresholds set with the match capacitors connected: DeltaV = 0.565 V at 0 dB (code 604) and 0.29 V at +6 dB (code 331), more than three offset sigmas above full scale while the stack stays above −0.1 V.
      - own rows top_in_range and overrange; a near-full-scale +6 dB case with a three-sigma comparator offset
-     - top_in_range and overrange met at every corner; the three-sigma case needs a comparator with a planted offset or the model, and is pending
+     - top_in_range and overrange met at every corner; the model's row near_scale converts the +6 dB case at 0.225 V with the threshold three sigmas low to codes 940 to 955, not forced (met)
    * - R10
      - At ss_cold, 0 dB, VRST 1.5 V and DeltaV 0.05 V, C2's input plates reach 2.35 V in phase 3 and S1 of the N side 1.94 V from phase 2: top2 cannot hold S2 at VDDA against the join's charge, and B1 of the N side moves to VREF before the join.
      - blocks the function (reliability)
@@ -96,37 +96,37 @@ The plan was reviewed before design work by reading the specification and the pl
      - misses model_agreement
      - Every term of 0.1 LSB or more at full scale goes into the model with its parameter from a block run at the same corner.
      - model_agreement at every corner
-     - the error model is not built yet (pending)
+     - the model holds the windows' settling (with the bootstrap's Ron), the pixel edge at the end of the RST window, the switch channels, each plate's device capacitance and the comparator's threshold and input, each from a block run at the corner; the comparator's kick on the stack is not held, and agreement is 5 to 6 LSB (doc/notes/model-agreement.md, pending)
    * - R13
      - The comparator has no operating point with gain for .noise, and KLU breaks .noise.
      - misses the noise row
      - A noise deck that freezes the first stage in mid-integration, with KLU off.
      - noise row
-     - not built yet (pending)
+     - built: benches/post/comparator_noise.py (doc/kc_comparator.md, section Noise) with a test of the arithmetic with a known white density; noise row met, 121 to 222 uV at +6 dB (README)
    * - R14
      - A bridge of 32/33 unit makes every 32nd code about 3 LSB wide without a missing code, so no missing-code row catches it, and an undrawn kc_dac would never have its bridge sized from extraction.
      - the planted bridge fault passes
      - kc_dac is drawn, and its bridge is sized by model/kcmodel/extracted.py from the extracted units and LOW load. An own binding row holds the model's DNL within 1 LSB.
      - kc_dac's configuration (row dac_carry, the step at the bridge's carry); the model's DNL row
-     - kc_dac drawn and signed off, bridge from extraction (dac_carry 0.83 to 1.22 LSB); the model's DNL row is not built yet (pending)
+     - kc_dac drawn and signed off, bridge from extraction (dac_carry 0.83 to 1.22 LSB); own row model_dnl met (0.02 to 0.06 LSB), and the planted bridge of 31/33 of its area (tests/faults/kc_dac_bridge_31_33.patch) fails it
    * - R15
      - The dark code grows with the gain (about 10 at 0 dB, 18 to 25 at +6 dB) and lies within one or two offset sigmas of code 0 at −6 dB.
      - misses dark_unclipped after extraction; dark clipping in many columns at −6 dB
      - kc_sar holds one DAC reset code per gain, set from simulation of the extracted network, and each range threshold keeps its distance from the reset code of its gain.
      - own rows dark_unclipped, dark_0db and dark_minus6 (16 to 32 at every corner, three sigmas of the offset row's 2.54 mV; 14 when it read 2.13 mV); the 20-sample row dark_minus6_columns left CI with the offset bench's second frame (signoff/pending, dark-columns)
-     - all three dark rows met at every corner on the extracted network with the reset codes of the repaired converter (README); dark_minus6_columns read 14 to 26 in the CI run of commit 181e0af before it was removed
+     - all three dark rows met at every corner on the extracted network with the reset codes of the repaired converter (README); dark_minus6_columns read 14 to 26 in the CI run of commit 181e0af before it was removed. The model's row dark_offset (a three-sigma comparator offset at each gain) led the +6 dB reset code from 372 to 375 and still misses at +6 dB, where the model's dark code lies 6 to 8 codes below the ends bench (doc/notes/dark-offset-plus6.md, pending)
    * - R16
      - A behavioural comparator that compares the DAC code with the code of the selected gain decides the range check wrongly, and a reset test that counts unknowns only after frame 0 passes a missing reset of D.
      - logic_bench fails on correct logic or misses range-path bugs
      - The behavioural comparator follows the switch outputs, and the reset test counts from just after RST_N falls.
      - logic_bench, logic_reset
-     - not built yet (pending)
+     - built (benches/logic/, doc/kc_sar.md): logic_bench 0 failures over 1364 checked conversions, logic_reset 0 unknown outputs; the planted faults (SAR register skips bit 4, D left out of reset) are caught
    * - R17
      - With 4 x 4 um units (0.7 % sigma each) |DNL| reaches 1 LSB somewhere in 39 % of fixed-seed columns.
      - misses the DNL row over mismatch in most columns
      - MSB units of 11 x 11 um (124 um², 0.25 % sigma), LSB units kept at 4 x 4 um, bridge, switches and gain-match capacitors resized with them (doc/design.md, section "DAC units").
      - model/kcmodel/mismatch.py over 400 fixed-seed columns; the model's 1000-column row
-     - every one of 400 fixed-seed columns within 1 LSB; the 1000-column model row is not built yet (pending)
+     - every one of 400 fixed-seed columns within 1 LSB; the model's own row dnl_columns reads 99.7 to 99.9 % of 1000 fixed-seed columns within 1 LSB (met)
    * - R18
      - The 0 dB transfer bows at ss_cold on the extracted network (3.5 LSB). The N side's input plates stack at 0.52 to 0.74 V, where the 1/0.15 mid nfet is near threshold, so VNN shows the comparator far less capacitance than VPP within an evaluation and the kick leaves a code-dependent step on it.
      - misses conversion at ss_cold

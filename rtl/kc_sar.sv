@@ -34,7 +34,7 @@ module kc_sar (
   // keeps its distance from the reset code of its gain
   localparam logic [9:0] RESET_MINUS6  = 10'd526;
   localparam logic [9:0] RESET_0DB     = 10'd494;
-  localparam logic [9:0] RESET_PLUS6   = 10'd372;
+  localparam logic [9:0] RESET_PLUS6   = 10'd375;
   localparam logic [9:0] THRESHOLD_0DB = RESET_0DB + 10'd384;
   localparam logic [9:0] THRESHOLD_6DB = RESET_PLUS6 + 10'd282;
   localparam logic [9:0] MIDSCALE      = 10'd512;

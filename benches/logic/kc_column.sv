@@ -37,7 +37,7 @@ package kc_column_levels;
   function automatic int reset_code(input int gain);
     case (gain)
       MINUS6:  return 526;
-      PLUS6:   return 372;
+      PLUS6:   return 375;
       default: return 494;
     endcase
   endfunction

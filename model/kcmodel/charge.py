@@ -68,8 +68,13 @@ def groups(nodes, joined):
     return {node: root(node) for node in nodes}
 
 
-def step(network, volts, phase):
-    """Node voltages once the network has settled in the new phase."""
+def step(network, volts, phase, before=None):
+    """Node voltages once the network has settled in the new phase.
+
+    before is the network of the previous phase where it differs (a switch's channel that
+    closes or opens): the charges come from it, so a channel that vanishes leaves its charge
+    on its terminal and one that forms starts empty.
+    """
     nodes = network.nodes
     driven = {GROUND: 0.0} | dict(phase.driven)
     for node in driven:
@@ -84,7 +89,7 @@ def step(network, volts, phase):
             raise ValueError(f"a closed switch shorts two sources at {node}")
         fixed[head] = level
 
-    held = network.charges(volts)
+    held = (before or network).charges(volts)
     floating = sorted({head for head in representative.values() if head not in fixed})
     index = {head: position for position, head in enumerate(floating)}
     matrix = np.zeros((len(floating), len(floating)))
@@ -92,7 +97,7 @@ def step(network, volts, phase):
     for node in nodes:
         head = representative[node]
         if head in index:
-            vector[index[head]] += held[node]
+            vector[index[head]] += held.get(node, 0.0)
     for first, second, farads in network.capacitors:
         for this, other in ((first, second), (second, first)):
             mine, theirs = representative[this], representative[other]

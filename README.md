@@ -79,7 +79,7 @@ Signed gain errors with the drawn match capacitors, the equations from `python3 
 | +6 dB | stacking equations, extracted capacitances | +3.61 % | +4.95 % | +2.10 % |
 | +6 dB | gain bench, extracted network | +0.34 % | +2.37 % | −1.82 % |
 
-The bench's +6 dB stack settles 3.3 % (tt), 2.6 % (ss_cold) and 3.9 % (ff_hot) below the equations. doc/design.md (section Gain match) names the terms that they leave out: the switches' junctions on the floating plates, the stack switches' channel charge, the comparator's kick and the tracking loss; they were not separated by simulation. The equations spread the +6 dB error by 2.9 % over the corners and the bench by 4.2 %, so the +6 dB match capacitor (1.77 pF) was centred on the bench's three corners. The equations' own sizes for zero error at tt are 330 fF and 1470 fF of extracted total against the drawn 351 fF and 1842 fF. Sizing from the model waits for the error model (signoff/pending, model-extracted).
+The bench's +6 dB stack settles 3.3 % (tt), 2.6 % (ss_cold) and 3.9 % (ff_hot) below the equations. doc/design.md (section Gain match) names the terms that they leave out: the switches' junctions on the floating plates, the stack switches' channel charge, the comparator's kick and the tracking loss. The error model (doc/model.md) now holds all of them but the comparator's kick, each from a block run at the corner, and still lands 5 to 6 codes from the transistors at the eight 0 dB levels (doc/notes/model-agreement.md). The equations spread the +6 dB error by 2.9 % over the corners and the bench by 4.2 %, so the +6 dB match capacitor (1.77 pF) was centred on the bench's three corners. The equations' own sizes for zero error at tt are 330 fF and 1470 fF of extracted total against the drawn 351 fF and 1842 fF. The match capacitors therefore stay sized from the gain bench, not from the model.
 
 ## Simulation resolution
 

@@ -85,13 +85,13 @@ During the DAC reset their far plate sits at VCM. In half cycle 9 it steps to BA
 
 ## Dark level
 
-At DeltaV = 0 every P node of the stack sits at VSSA, but the N side's plates step to VREF onto floating nodes that also carry their parasitic capacitance Cp, so the stacked difference misses −VREF by about VREF·Cp/(2C + Cp), and the stack multiplies that by the gain. The dark code is therefore a pedestal that grows with the gain and with every femtofarad on the floating nodes, and one reset code cannot put it at the same place at every gain. kc_sar holds one DAC reset code per gain, set from the ends bench on the extracted network at tt, so that a dark pixel reads between 16 and 32 at every gain and corner (rows dark_unclipped, dark_0db and dark_minus6). Sixteen codes are three column-offset sigmas: the offset row's sigma of 2.54 mV is 5.2 codes at 0 dB, and the comparator's offset is the same number of codes at every gain. The bound was 14 codes until the low-threshold comparator inputs raised the column offset from 2.13 mV. The reset code is the same in normal and test mode, and TCODE is loaded only after the reset has opened, so the test threshold still lies where the normal-mode transition into TCODE does.
+At DeltaV = 0 every P node of the stack sits at VSSA, but the N side's plates step to VREF onto floating nodes that also carry their parasitic capacitance Cp, so the stacked difference misses −VREF by about VREF·Cp/(2C + Cp), and the stack multiplies that by the gain. The dark code is therefore a pedestal that grows with the gain and with every femtofarad on the floating nodes, and one reset code cannot put it at the same place at every gain. kc_sar holds one DAC reset code per gain, set from the ends bench on the extracted network at tt, so that a dark pixel reads between 16 and 32 at every gain and corner (rows dark_unclipped, dark_0db and dark_minus6). Sixteen codes are three column-offset sigmas at 0 dB: the offset row's sigma of 2.54 mV is 5.2 codes there. The bound was 14 codes until the low-threshold comparator inputs raised the column offset from 2.13 mV. A comparator offset is not the same number of codes at every gain, because the match capacitors make the DAC's step at +6 dB about 17 % smaller than at 0 dB: three sigmas of the comparator's 5.46 mV are about 18 codes at 0 and −6 dB and 21 at +6 dB. The error model converts a dark pixel with that offset at each gain (row dark_offset), and with a +6 dB reset code of 372 it read code 0 at tt and ss_cold, so the +6 dB reset code was raised to 375, which lifts the +6 dB dark code by about 3 codes (doc/notes/dark-offset-plus6.md). The reset code is the same in normal and test mode, and TCODE is loaded only after the reset has opened, so the test threshold still lies where the normal-mode transition into TCODE does.
 
 | gain | reset code |
 |---|---|
 | −6 dB | 526 |
 | 0 dB | 494 |
-| +6 dB | 372 |
+| +6 dB | 375 |
 
 ## DAC units
 

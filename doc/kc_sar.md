@@ -36,7 +36,7 @@ The converter samples VIN when phir falls (VRST) and when phis falls (VSIG), and
 | mid, base1i and base1ii, with join and six open, at 0 dB | 0 dB | 24 − R + offset + 1024·DeltaV/0.5 V |
 | mid, six and base1ii, with join and base1i open, at +6 dB | +6 dB | 24 − R + offset + 1024·DeltaV/0.25 V |
 
-R is the reset code of the gain (526, 494 and 372 at −6, 0 and +6 dB) and offset is the column's offset in codes, the same at every gain. With the DAC reset at R, a dark pixel therefore reads about 24 plus the offset at every gain, and the share state lies 256 codes (VREF/2) above the dark code, as doc/design.md (section Range check) describes. Each evaluation can add a noise term that the bench sets for the frame. The comparator holds its decision until the next evaluation, as the output latch does.
+R is the reset code of the gain (526, 494 and 375 at −6, 0 and +6 dB) and offset is the column's offset in codes, the same at every gain. With the DAC reset at R, a dark pixel therefore reads about 24 plus the offset at every gain, and the share state lies 256 codes (VREF/2) above the dark code, as doc/design.md (section Range check) describes. Each evaluation can add a noise term that the bench sets for the frame. The comparator holds its decision until the next evaluation, as the output latch does.
 
 The comparator counts a failure and gives an unknown decision when it is clocked in any other switch state, with an unknown switch or code, with mcb but not mca, or more than ten times after the range check. It also counts one when b or a stack switch moves while cmpclk is high.
 
