@@ -17,7 +17,7 @@ keelcolumn is a 10-bit, 1 MS/s column-parallel SAR converter for a CMOS image se
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (which runs `signoff run` on every configuration in signoff/) on a fresh clone of commit 706b5f2 with an empty HOME (11 min 46 s of wall time, 80 CPU-minutes; section Time). The sampler, bootstrap and DAC were simulated from their extracted layouts (capacitance only) in every converter bench, and the comparator and the kit cells at the logic boundary from their SPICE netlists. The source column says which. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). After that run only documents, the pictures, the reasons and the project's own keys in signoff/pending and the crossings configuration (not run by CI) changed, and `.ci/run` on fresh clones of the resulting commit aac5e54 and, after the command benches' shared runner (benches/post/runs.py) and the finer-step records, of commit 305f19b (empty HOME, CI=true) gave the same figure for every row, in 12 min 31 s and 83 CPU-minutes and in 12 min 36 s and 86 CPU-minutes.
+Every figure below comes from one run of `.ci/run` (which runs `signoff run` on every configuration in signoff/) on a fresh clone of commit fa8f19d with an empty HOME and CI=true (21 min 54 s of wall time, 109 CPU-minutes; section Time). The sampler, bootstrap and DAC were simulated from their extracted layouts (capacitance only) in every converter bench, and the comparator and the kit cells at the logic boundary from their SPICE netlists. The model rows come from the error model (doc/model.md) on the same extracted netlists with block runs at each corner. The source column says which. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). After that run only documents, the pictures and the README changed.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
@@ -31,20 +31,30 @@ Every figure below comes from one run of `.ci/run` (which runs `signoff run` on 
 | offset, sigma of 20 fixed-seed samples | 4 mV | 2.54 | | | extracted | met |
 | test_threshold at code 341 | 1 LSB | 0 | 0 | 0.17 | extracted | met |
 | power, analog with VREF and VCM | 30 uW | 9.69 | | | extracted | met |
-| noise at +6 dB | 450 uV | | | | | pending: the error model is not built |
-| model_agreement | 1 LSB | | | | | pending: the error model is not built |
-| dnl, inl, sndr (stretch) | 0.7 LSB, 1.5 LSB, 54 dB | | | | | pending: the error model is not built |
-| logic_bench, logic_coverage, logic_reset | | | | | | pending: the logic bench is not built |
-| flow_routing, flow_slack_slow, flow_slack_fast | | | | | | pending: the flow script is not written |
+| noise at +6 dB, estimate | 450 uV | 165 | 121 | 222 | model | met |
+| model_agreement, absolute codes at the eight 0 dB levels | 1 LSB | 5 | 6 | 6 | model and extracted | missed, pending |
+| dnl (stretch) | 0.7 LSB | 0.02 | 0.06 | 0.04 | model | met |
+| inl (stretch) | 1.5 LSB | 0.04 | 0.07 | 0.04 | model | met |
+| sndr at 0 dB (stretch) | 54 dB | 55.0 | 56.7 | 52.9 | model | missed at ff_hot (stretch, gates nothing) |
+| logic_bench, failures of the self-checking bench | 0 | 0 | | | RTL | met |
+| logic_coverage, conversions checked | 1000 | 1364 | | | RTL | met |
+| logic_reset, outputs unknown through reset and frame 0 | 0 | 0 | | | RTL, Icarus | met |
+| flow_routing, routing DRC and antenna violations | 0 | 0 | | | stock flow | met |
+| flow_slack_slow, worst setup or hold slack, 5 % derate | 0 ns | 0.81 | | | stock flow | met |
+| flow_slack_fast, worst setup or hold slack, 5 % derate | 0 ns | 0.25 | | | stock flow | met |
+| model_dnl, the model's DNL both signs (R14) | 1 LSB | 0.02 | 0.06 | 0.04 | model | met |
+| dnl_columns, 1000 model columns with MIM mismatch within 1 LSB (R17) | 99 % | 99.9 | 99.9 | 99.7 | model | met |
+| near_scale, +6 dB at 0.225 V with a three-sigma offset | 1022 | 948 | 955 | 940 | model | met |
+| dark_offset, dark code with a three-sigma offset, lowest gain | 1 | 0 | 0 | 6 | model | missed, pending |
 | comparator_cl, input capacitance in reset (R3) | 25 fF | 22.2 | 24.1 | 20.7 | schematic | met |
 | comparator_offset, sigma of 20 samples (R3) | 5.9 mV | 5.46 | | | schematic | met |
 | comparator_memory, threshold after +0.4 V against after −0.4 V (R19) | 0.1 mV | 0.001 | 0.002 | 0.005 | schematic | met |
 | stack_kick, mirrored kick steps on the 0 dB stack (R18) | 0.49 mV | 0.38 | 0.37 | 0.07 | extracted | met |
 | overrange, +6 dB at DeltaV 1.0 V (R4) | 1023 | 1023 | 1023 | 1023 | extracted | met |
-| dark_unclipped, +6 dB at DeltaV 0 (R15) | 16 to 32 | 26 | 20 | 25 | extracted | met |
+| dark_unclipped, +6 dB at DeltaV 0 (R15) | 16 to 32 | 29 | 23 | 28 | extracted | met |
 | dark_0db, 0 dB at DeltaV 0 (R15) | 16 to 32 | 28 | 31 | 17 | extracted | met |
 | dark_minus6, −6 dB at DeltaV 0 (R15) | 16 to 32 | 26 | 29 | 17 | extracted | met |
-| top_in_range, +6 dB at DeltaV 0.225 V | 900 to 1022 | 920 | 926 | 918 | extracted | met |
+| top_in_range, +6 dB at DeltaV 0.225 V | 900 to 1022 | 923 | 929 | 920 | extracted | met |
 | booster_vgs, switch gate above VIN while tracking (R4) | 2.0 V | 1.69 | 1.53 | 1.84 | extracted | met |
 | device_stress_v, largest terminal pair (R10) | 1.98 V | 2.03 | 1.88 | 2.22 | extracted | missed, pending |
 | junction_forward_v, largest forward bias (R10) | 0.3 V | 0.232 | 0.261 | 0.241 | extracted | met |
@@ -52,9 +62,9 @@ Every figure below comes from one run of `.ci/run` (which runs `signoff run` on 
 | dac_carry, kc_dac alone, code 31 to 32 | 0.5 to 1.5 LSB | 1.02 | 0.83 | 1.22 | extracted | met |
 | sampler_k0, kc_sampler alone, stacked slope at 0 dB | 0.9 to 1.0 | 0.914 | 0.940 | 0.906 | extracted | met |
 
-The gain rows print absolute values; the signed errors are in section Gain on the extracted network. The same run converted the eight 0 dB levels (1/16 to 15/16 of full scale) at tt to codes 90, 214, 338, 462, 586, 709, 833 and 957 (92 to 954 at ss_cold, 83 to 965 at ff_hot). The three drawn blocks passed DRC (KLayout and Magic, zero errors) and LVS, and the planted faults were caught: the SIG booster returned to VDDA (row booster_vgs, 2.41 to 2.96 V) and one unit of C1 drawn 10 % short (LVS of kc_sampler). The verdict of keelcolumn was SIGNOFF OPEN, every unmet row standing in signoff/pending, and the three block configurations gave SIGNOFF PASS.
+The gain rows print absolute values; the signed errors are in section Gain on the extracted network. The same run converted the eight 0 dB levels (1/16 to 15/16 of full scale) at tt to codes 90, 214, 338, 462, 586, 709, 833 and 957 (92 to 954 at ss_cold, 83 to 965 at ff_hot), and the model bench's own transistor run of the same levels gave the same codes, against 87, 212, 337, 462, 587, 712, 837 and 962 from the model at tt. The three drawn blocks passed DRC (KLayout and Magic, zero errors) and LVS, and the four planted faults of keelcolumn and the one of kc_sampler were caught: the SIG booster returned to VDDA (row booster_vgs, 2.41 to 2.96 V), the DAC's bridge drawn at 31/33 of its area (row model_dnl, 1.41 to 1.50 LSB), the SAR register skipping bit 4 (logic_bench, 260 failures), D left out of the reset (logic_reset, 20 unknown outputs) and one unit of C1 drawn 10 % short (LVS of kc_sampler). The verdict of keelcolumn was SIGNOFF OPEN, every unmet row standing in signoff/pending, and the three block configurations gave SIGNOFF PASS.
 
-The rows conversion, gain_plus6, dark_unclipped, top_in_range and junction_forward_v, missed in the CI run of commit 181e0af, are met since the stack switches and the comparator's inputs were repaired (design review R18 to R20, doc/notes/converter-threshold-bend.md and doc/notes/converter-gain-centring.md). The margin of gain_plus6 is small at ss_cold (2.37 % against 2.5 %), the dark rows keep one code of margin at 0 dB, and comparator_cl (24.1 fF against 25) and comparator_offset (5.46 mV against 5.9) are close to their limits with the low-threshold inputs. The lower bound of the dark rows rose from 14 to 16 codes with the column offset (doc/design.md, Dark level). The run before it, of commit 5067f7f with the 0 dB and −6 dB reset codes two and one codes lower, gave the same row figures except the 0 dB codes (two lower), the dark codes at 0 and −6 dB, gain_minus6 at ff_hot (0.33 %), test_threshold at ff_hot (0) and power (9.80 uW); it took 12 min 55 s and 83 CPU-minutes.
+The +6 dB reset code went from 372 to 375 in this run, after the model's dark_offset row showed that three sigmas of the comparator's offset are about 21 codes at +6 dB (doc/notes/dark-offset-plus6.md); the +6 dB dark codes and top_in_range rose by 3 codes, and no other row moved. The model misses model_agreement by 5 to 6 codes after three recorded attempts (doc/notes/model-agreement.md), and dark_offset at +6 dB, where its dark code lies 6 to 8 codes below the ends bench at tt and ss_cold. The margin of gain_plus6 is small at ss_cold (2.37 % against 2.5 %), the 0 dB dark code keeps one code of margin at ss_cold, and comparator_cl (24.1 fF against 25) and comparator_offset (5.46 mV against 5.9) are close to their limits with the low-threshold inputs. The other row figures equal those of the CI run of commit 305f19b, before the error model, the logic bench and the flow were added.
 
 ## Drawn blocks
 
@@ -135,9 +145,9 @@ make check      # the tests, signoff run on every configuration in signoff/, and
 
 ## Time
 
-The CI run of the results table (commit 706b5f2, fresh clone, empty HOME, `bash .ci/run` with CI=true under /usr/bin/time, nothing else running but a two-run simulation for its first two minutes) took 11 min 46 s of wall time and 80 CPU-minutes on 8 cores (4,762 s of user and 40 s of system time). The run of commit 5067f7f before it took 12 min 55 s and 83 CPU-minutes with two simulations beside it for its first ten minutes. That is within the 30 minutes and 180 CPU-minutes that CI is meant to fit, so a 2-core machine of this kind should need about 45 minutes.
+The CI run of the results table (commit fa8f19d, fresh clone, empty HOME, `bash .ci/run` with CI=true under /usr/bin/time, nothing else running) took 21 min 54 s of wall time and 109 CPU-minutes on 8 cores (6,472 s of user and 71 s of system time). That is within the 30 minutes and 180 CPU-minutes that CI is meant to fit; a 2-core machine of this kind should need about an hour. The run of commit 305f19b before the error model took 12 min 36 s and 86 CPU-minutes. The model bench takes about 4.5 minutes of wall time and of CPU at each corner (its transistor run of the eight levels about 2.7 minutes of that), and its planted fault runs it again at every corner with the rebuilt DAC layout, so the faults check took 525 s. The flow bench takes about 2 minutes, and the logic bench and its two faults a few seconds.
 
-The earlier run of commit 181e0af took 40 min 18 s and 288 CPU-minutes. The frames cut since then are the project's own: the offset bench has one frame (its −6 dB dark frame and the row dark_minus6_columns left CI, signoff/pending dark-columns), the mismatch run of the CDS sweep has its own four-frame bench (cds_sweep) in place of the six-frame cds bench, and the test-mode search runs one frame at a time (7 or 8 frames a corner, 10 or 11 before), so the sign-off's own side-by-side runs no longer oversubscribe the cores. A frame costs about 25 s of CPU at tt on an idle core and 30 to 50 % more with every core busy. In a run of `signoff run signoff/keelcolumn.toml -j 8` on the earlier design with these benches, the offset bench's 20 samples and the test-mode search took the most CPU (811 and 752 s), then convert, cds_sweep, cds and gain. The cds bench now runs at a 0.125 ns largest step, which costs about 1.7 times its 0.5 ns run (section Simulation resolution).
+The earlier run of commit 181e0af took 40 min 18 s and 288 CPU-minutes. The frames cut since then are the project's own: the offset bench has one frame (its −6 dB dark frame left CI, and the model's dark_offset row now judges a three-sigma column), the mismatch run of the CDS sweep has its own four-frame bench (cds_sweep) in place of the six-frame cds bench, and the test-mode search runs one frame at a time (7 or 8 frames a corner), so the sign-off's own side-by-side runs no longer oversubscribe the cores. A frame costs about 25 s of CPU at tt on an idle core and 30 to 50 % more with every core busy. The cds bench runs at a 0.125 ns largest step, which costs about 1.7 times its 0.5 ns run (section Simulation resolution).
 
 ## Test mode near the threshold
 
@@ -155,9 +165,9 @@ On the schematic design of commit 2115a1f, one run of the cds bench with a 45 % 
 | rtl/ | kc_sar.sv and its d_cosim wrapper |
 | flow/ | the stock flow's configuration and constraints for kc_sar, and the timing script of the flow bench |
 | netlists/ | the top level with the kit cells at the logic boundary and the estimated loads, and the logic's ngspice block |
-| benches/ | the benches, their frame harness and the measurement code of their figures |
+| benches/ | the benches, their frame harness, the block decks of the model bench, the logic testbenches and the measurement code of their figures |
 | layout/ | the layout scripts of kc_sampler, kc_bootstrap and kc_dac |
-| model/ | the charge model, the DAC mismatch run and the reader of extracted capacitances |
+| model/ | the error model: charge conservation, the frame model of a column on the extracted sampler and DAC, its linearity, noise and mismatch runs, the reader of extracted capacitances (doc/model.md) |
 | signoff/ | the sign-off configurations (the converter and each drawn block), the locked limits, and the open items |
 | crossings/ | a configuration of the corner crossings, run outside CI |
 | records/ | the configuration of the time-step record (make resolution), run outside CI |

@@ -106,7 +106,7 @@ The second deck holds CLK high, both latch nodes at VDDA and both first-stage no
 | density at 100 MHz alone, S/(2T) (uV rms) | 500 | 368 | 667 |
 | noise over the time from the clock edge (uV rms) | 304 | 234 | 380 |
 
-The figures come from `signoff sim signoff/keelcolumn.toml comparator_noise --corner tt --samples 0 -j 1` and the same at ss_cold and ff_hot, on the cell with the low-threshold inputs, the tail clamps and the pass pair. A run takes about 4 s of CPU. At ff_hot the estimate reaches the comparator's share of the noise budget (0.6 mV rms at its input). Above about 1 GHz the gate-drain capacitance of the input devices feeds the input through to the first-stage nodes, and .noise counts that as gain, so the density falls there. The density at 100 MHz taken as white gives the higher figures of the table. Flicker noise adds about 27 uV rms in quadrature at every corner. The earlier estimate with the 18/0.5 pfet_01v8 inputs, timed from the clock edge to first_x at 0.5 V and integrated from 1 kHz, read 0.33, 0.28 and 0.39 mV.
+The figures come from benches/post/comparator_noise.py run alone as a command bench with `signoff sim` at each corner, on the cell with the low-threshold inputs, the tail clamps and the pass pair. That bench was folded into the model bench, which calls the same function at every corner and takes the larger of the two estimates (block_comparator_noise_uv of the CI run in the README: 500.5, 368.5 and 667.1 uV at tt, ss_cold and ff_hot). A run takes about 4 s of CPU. At ff_hot the estimate reaches the comparator's share of the noise budget (0.6 mV rms at its input). Above about 1 GHz the gate-drain capacitance of the input devices feeds the input through to the first-stage nodes, and .noise counts that as gain, so the density falls there. The density at 100 MHz taken as white gives the higher figures of the table. Flicker noise adds about 27 uV rms in quadrature at every corner. The earlier estimate with the 18/0.5 pfet_01v8 inputs, timed from the clock edge to first_x at 0.5 V and integrated from 1 kHz, read 0.33, 0.28 and 0.39 mV.
 
 ## Kickback
 

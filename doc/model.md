@@ -47,7 +47,7 @@ The sigma of the comparator offset is the value of row comparator_offset (20 sam
 
 ## Planted fault
 
-tests/faults/kc_dac_bridge_31_33.patch draws the bridge at 31/33 of the area that extraction asks for (a 32/33 ratio in place of 32/31) in the layout script and the schematic. The model reads the extracted netlist of that layout, and each 32nd code widens by about 2 LSB, so row model_dnl (at most 1 LSB) fails. A scratch run of the model at tt with the extracted bridge scaled by 31/33 gave a DNL of +1.42 LSB against 0.018 LSB.
+tests/faults/kc_dac_bridge_31_33.patch draws the bridge at 31/33 of the area that extraction asks for (a 32/33 ratio in place of 32/31) in the layout script and the schematic. The model reads the extracted netlist of that layout, and each 32nd code widens by about 2 LSB, so row model_dnl (at most 1 LSB) fails. A scratch run of the model at tt with the extracted bridge scaled by 31/33 gave a DNL of +1.42 LSB against 0.018 LSB, and the fault check of the CI run in the README read 1.41 to 1.50 LSB over the three corners.
 
 ## Limits
 

@@ -19,3 +19,5 @@ In attempt 3 the model's 0 dB code slope lies 0.9 % above the transistors' at tt
 ## State
 
 The row stays missed and listed in signoff/pending with its best figure, 5 LSB at tt. A model within 1 LSB needs every stacking term to about 0.1 %, which the linear capacitances of the plate run cannot give for junctions that change with the plate level.
+
+The transistor codes that the model is held to come from the convert deck at its CI step of 1 ns, whose upper codes rise by about one code at each fourfold refinement of the step (README, section Simulation resolution). That moves the agreement by about one code, less than the miss.
