@@ -50,7 +50,7 @@ def test_violations_refuse_missing_or_garbled_counts(text):
 
 
 def test_worst_slack_of_a_report():
-    assert worst_slack((CASES / "flow_sta_slow.log").read_text()) == pytest.approx(0.8041532112258206)
+    assert worst_slack((CASES / "flow_sta_report.txt").read_text()) == pytest.approx(0.8041532112258206)
 
 
 @pytest.mark.parametrize("setup, hold, worst", [
