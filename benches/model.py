@@ -18,8 +18,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 sys.path.insert(0, str(ROOT / "model"))
 
-from comparator_noise import run_deck  # noqa: E402
 from frames import BenchDataError  # noqa: E402
+from runs import block_includes, run_deck  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -38,11 +38,7 @@ def block(name, deck, wanted, extra="", repeated=()):
     text = (ROOT / deck).read_text() if isinstance(deck, Path) or deck.endswith(".sp") else deck
     title, _, body = text.partition("\n")
     work = folder() / name
-    lines = [title,
-             f".include {os.environ['SIGNOFF_HEADER']}",
-             f".include {os.environ['SIGNOFF_NETLIST']}",
-             extra,
-             body]
+    lines = [title, *block_includes(), extra, body]
     output = run_deck(work, name, "\n".join(lines))
     log = work / f"{name}.log"
     printed = {}

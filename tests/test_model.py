@@ -196,3 +196,21 @@ def test_block_run_averages_repeated_figures_and_refuses_other_repeats(signoff_e
     assert model.block("mean", twice, ["level"], repeated=["level"])["level"] == pytest.approx(1.5)
     with pytest.raises(BenchDataError):
         model.block("twice", twice, ["level"])
+
+
+def test_sar_codes_read_from_the_localparams():
+    from kcmodel.converter import sar_codes
+    text = """
+  localparam logic [9:0] RESET_MINUS6  = 10'd500;
+  localparam logic [9:0] RESET_0DB     = 10'd480;
+  localparam logic [9:0] RESET_PLUS6   = 10'd360;
+  localparam logic [9:0] THRESHOLD_0DB = RESET_0DB + 10'd384;
+  localparam logic [9:0] THRESHOLD_6DB = RESET_PLUS6 + 10'd282;
+"""
+    resets, thresholds = sar_codes(text)
+    assert resets == {"-6": 500, "0": 480, "+6": 360}
+    assert thresholds == {"0": 864, "+6": 642}
+    with pytest.raises(ValueError):
+        sar_codes(text.replace("RESET_PLUS6   = 10'd360", "RESET_PLUS6   = 10'h168"))
+    with pytest.raises(ValueError):
+        sar_codes(text.replace("RESET_MINUS6", "RESET_LOW"))

@@ -6,7 +6,6 @@ Run by signoff as a command bench at one corner, or called by the model bench wi
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from frames import BenchDataError, read_table  # noqa: E402
-from runs import FAILED  # noqa: E402
+from runs import block_includes, run_deck  # noqa: E402
 
 # noise slower than 1 Hz is left to the offset, as a drift
 NOISE_START_HZ = 1.0
@@ -32,20 +31,6 @@ SETTINGS = """\
 set num_threads=1
 set wr_singlescale
 set wr_vecnames"""
-
-
-def run_deck(folder, name, text):
-    """Write name.sp in folder, run ngspice on it and return its log; fail on any ngspice error."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode or FAILED.search(text):
-        raise BenchDataError(f"ngspice failed, see {log}")
-    return text
 
 
 def printed(log, name):
@@ -140,10 +125,6 @@ def density_at(frequency, density, hertz):
     return float(np.exp(np.interp(math.log(hertz), np.log(frequency), np.log(density))))
 
 
-def includes():
-    return f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"
-
-
 def drive(sign):
     """A quarter of the input, negative in the first evaluation, positive in the second, negative in the third."""
     level = sign * INPUT_STEP / 4
@@ -151,7 +132,7 @@ def drive(sign):
 
 
 def transient_deck():
-    header, netlist = includes()
+    header, netlist = block_includes()
     return f"""kc_comparator first-stage integration time
 {header}
 {netlist}
@@ -265,7 +246,7 @@ def measured_integration(table, trip, clock_half, logic_half):
 
 
 def noise_circuit(trip):
-    header, netlist = includes()
+    header, netlist = block_includes()
     return f"""{header}
 {netlist}
 

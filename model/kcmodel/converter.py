@@ -5,7 +5,9 @@ is linear in DeltaV and in the DAC's bits, so the stack is solved at two levels 
 each bit alone, and any conversion is a sum of those.
 """
 
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -16,9 +18,33 @@ BITS = 10
 CODES = 1 << BITS
 MIDSCALE = 512
 
-# kc_sar's codes (rtl/kc_sar.sv)
-RESET_CODES = {"-6": 526, "0": 494, "+6": 375}
-RANGE_THRESHOLDS = {"0": RESET_CODES["0"] + 384, "+6": RESET_CODES["+6"] + 282}
+SAR = Path(__file__).resolve().parents[2] / "rtl" / "kc_sar.sv"
+
+
+def sar_codes(text):
+    """Reset codes of each gain and range thresholds, from kc_sar's localparams."""
+    values = {}
+    for name, expression in re.findall(r"localparam\s+logic\s*\[9:0\]\s*(\w+)\s*=\s*([^;]+);", text):
+        terms = [term.strip() for term in expression.split("+")]
+        total = 0
+        for term in terms:
+            number = re.fullmatch(r"10'd(\d+)", term)
+            if number:
+                total += int(number.group(1))
+            elif term in values:
+                total += values[term]
+            else:
+                raise ValueError(f"kc_sar: cannot read {name} = {expression}")
+        values[name] = total
+    try:
+        resets = {"-6": values["RESET_MINUS6"], "0": values["RESET_0DB"], "+6": values["RESET_PLUS6"]}
+        thresholds = {"0": values["THRESHOLD_0DB"], "+6": values["THRESHOLD_6DB"]}
+    except KeyError as missing:
+        raise ValueError(f"kc_sar holds no localparam {missing}") from None
+    return resets, thresholds
+
+
+RESET_CODES, RANGE_THRESHOLDS = sar_codes(SAR.read_text())
 
 
 def dac_network(found, load, msb_bits=None, lsb_bits=None, term=None):

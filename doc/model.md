@@ -36,14 +36,16 @@ The sigma of the comparator offset is the value of row comparator_offset (20 sam
 
 ## Block runs
 
+The model bench repeats three simulations that other benches also make: the comparator testbench (bench comparator), the bootstrap testbench (kc_bootstrap's configuration) and the convert deck (bench convert). The sign-off shares no result between benches, and the model must take its parameters and its reference codes at the same corner and on the same netlist, so it runs them itself. That costs about 4 CPU-minutes a corner, and the planted bridge fault runs the bench once more at every corner. The times below are those of the model bench at tt in the CI run of the README (from the files' times in its run folder).
+
 | deck | what it gives | time at tt |
 |---|---|---|
 | benches/model/plates.sp | plate capacitances, one MIM unit, channel capacitance and threshold of the stack switches, the grounding switch's resistance | a few seconds |
-| benches/model/window.sp | the held charge after the RST window for two pixel steps | about 15 s |
-| benches/bootstrap.sp | Ron | about 5 s |
+| benches/model/window.sp | the held charge after the RST window for two pixel steps | about 9 s |
+| benches/bootstrap.sp | Ron | about 4 s |
 | benches/comparator.sp | input capacitance in reset, offset | about 60 s |
-| comparator noise decks | noise over the integration time | about 4 s |
-| benches/convert.sp | the eight transistor codes | about 160 s |
+| comparator noise decks | noise over the integration time | about 3 s |
+| benches/convert.sp | the eight transistor codes | about 165 s |
 
 ## Planted fault
 
