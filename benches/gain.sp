@@ -8,13 +8,15 @@ keelcolumn gain: code differences at the three gains
 vgain2 GAIN2 0 pwl(0 0 2167.5n 0 2168.5n {vddd} 4167.5n {vddd} 4168.5n 0)
 vgain1 GAIN1 0 pwl(0 {vddd} 2167.5n {vddd} 2168.5n 0)
 vgain0 GAIN0 0 pwl(0 0 4167.5n 0 4168.5n {vddd})
-vpix PIXEL 0 pwl(0 1.35
-+ 281.25n 1.35 286.25n 1.3 1156.25n 1.3 1161.25n 1.35
-+ 1281.25n 1.35 1286.25n 1.15 2156.25n 1.15 2161.25n 1.35
-+ 2281.25n 1.35 2286.25n 1.3 3156.25n 1.3 3161.25n 1.35
-+ 3281.25n 1.35 3286.25n 1.15 4156.25n 1.15 4161.25n 1.35
-+ 4281.25n 1.35 4286.25n 1.3 5156.25n 1.3 5161.25n 1.35
-+ 5281.25n 1.35 5286.25n 1.15 6156.25n 1.15 6161.25n 1.35)
+* reset level, which a row's at can move over the pixel's 1.2 to 1.5 V
+.param vrst=1.35
+vpix PIXEL 0 pwl(0 {vrst}
++ 281.25n {vrst} 286.25n {vrst-0.05} 1156.25n {vrst-0.05} 1161.25n {vrst}
++ 1281.25n {vrst} 1286.25n {vrst-0.2} 2156.25n {vrst-0.2} 2161.25n {vrst}
++ 2281.25n {vrst} 2286.25n {vrst-0.05} 3156.25n {vrst-0.05} 3161.25n {vrst}
++ 3281.25n {vrst} 3286.25n {vrst-0.2} 4156.25n {vrst-0.2} 4161.25n {vrst}
++ 4281.25n {vrst} 4286.25n {vrst-0.05} 5156.25n {vrst-0.05} 5161.25n {vrst}
++ 5281.25n {vrst} 5286.25n {vrst-0.2} 6156.25n {vrst-0.2} 6161.25n {vrst})
 
 .tran 1n 6.2875u 0 {maxstep}
 .control
