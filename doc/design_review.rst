@@ -144,7 +144,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - misses gain_plus6 at the worst corner
      - The repairs of R18, then the +6 dB match capacitor resized to 1.77 pF (29.55 um square, in a larger slot of kc_dac) so that the three corners lie within the row. The stacking equations miss the switch junctions, the comparator's load and kick and the tracking loss (doc/design.md, section Gain match).
      - gain_plus6 at every corner
-     - met at every corner: +0.34, +2.37 and −1.82 % at tt, ss_cold and ff_hot (signed, CI run recorded in the README); the spread over the corners is still 4.2 %, because the match capacitor is MIM and the stack's parasitics are mostly wiring, so the margin at ss_cold and ff_hot is small (doc/notes/converter-gain-centring.md)
+     - met at every corner: +0.34, +2.37 and −1.82 % at tt, ss_cold and ff_hot (signed, CI run recorded in the README); the spread over the corners is still 4.2 %, because the match capacitor is MIM and the stack's parasitics are mostly wiring, so the margin at ss_cold and ff_hot is small (doc/notes/converter-gain-centring.md); missed at ff, 85 C, 1.62 V and VRST 1.2 V: −2.82 % at +6 dB and +4.32 % at −6 dB at a 0.25 ns step, rows gain_plus6_low_supply and gain_minus6_low_supply pending (doc/notes/converter-gain-low-supply.md)
    * - R21
      - Codes move by about one code with the time-step control, and first_frame went from missed to met on that setting alone.
      - a one-code row judged by a bench whose resolution is about one code

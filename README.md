@@ -17,7 +17,7 @@ keelcolumn is a 10-bit, 1 MS/s column-parallel SAR converter for a CMOS image se
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (which runs `signoff run` on every configuration in signoff/) on a fresh clone of commit fa8f19d with an empty HOME and CI=true (21 min 54 s of wall time, 109 CPU-minutes; section Time). The sampler, bootstrap and DAC were simulated from their extracted layouts (capacitance only) in every converter bench, and the comparator and the kit cells at the logic boundary from their SPICE netlists. The model rows come from the error model (doc/model.md) on the same extracted netlists with block runs at each corner. The source column says which. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). After that run the documents and the README changed, the command benches' block decks got one shared ngspice runner (benches/post/runs.py) and the model came to read kc_sar's reset codes from the RTL; `.ci/run` on a fresh clone of the resulting commit 31ed646 (empty HOME, CI=true) gave the same figure for every row, in 24 min 36 s and 123 CPU-minutes. Only this README changed after it.
+Every figure below comes from one run of `.ci/run` (which runs `signoff run` on every configuration in signoff/) on a fresh clone of commit fa8f19d with an empty HOME and CI=true (21 min 54 s of wall time, 109 CPU-minutes; section Time). The sampler, bootstrap and DAC were simulated from their extracted layouts (capacitance only) in every converter bench, and the comparator and the kit cells at the logic boundary from their SPICE netlists. The model rows come from the error model (doc/model.md) on the same extracted netlists with block runs at each corner. The source column says which. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). After that run the documents and the README changed, the command benches' block decks got one shared ngspice runner (benches/post/runs.py) and the model came to read kc_sar's reset codes from the RTL; `.ci/run` on a fresh clone of the resulting commit 31ed646 (empty HOME, CI=true) gave the same figure for every row, in 24 min 36 s and 123 CPU-minutes. The two gain rows of the crossing ff, 85 C, 1.62 V (gain_plus6_low_supply and gain_minus6_low_supply) were added after that, and `.ci/run` on a fresh clone of commit f0cb03e (empty HOME, CI=true) gave them 2.82 and 4.32 %, with every other row figure of the table equal to the 31ed646 run; only documents changed after f0cb03e.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
@@ -28,6 +28,8 @@ Every figure below comes from one run of `.ci/run` (which runs `signoff run` on 
 | first_frame, first frame against a later one at DeltaV 0.45 V (R11) | 1 LSB | 1 | 0 | 0 | extracted | met |
 | gain_plus6, +6 dB against twice 0 dB | 2.5 % | 0.34 | 2.37 | 1.82 | extracted | met |
 | gain_minus6, −6 dB against half of 0 dB | 2.5 % | 1.01 | 0.34 | 0.99 | extracted | met |
+| gain_plus6_low_supply, +6 dB at ff, 85 C, 1.62 V, VRST 1.2 V, 0.25 ns step | 2.5 % | | | 2.82 | extracted | missed, pending |
+| gain_minus6_low_supply, −6 dB at the same crossing and step | 2.5 % | | | 4.32 | extracted | missed, pending |
 | offset, sigma of 20 fixed-seed samples | 4 mV | 2.54 | | | extracted | met |
 | test_threshold at code 341 | 1 LSB | 0 | 0 | 0.17 | extracted | met |
 | power, analog with VREF and VCM | 30 uW | 9.69 | | | extracted | met |
@@ -116,7 +118,7 @@ Codes of the cds bench (first frame, a later frame at DeltaV 0.45 V, then VRST 1
 
 Neither bench's codes settle to a single value. Each fourfold refinement of the convert bench moves the upper codes up by about one code, a gain of about 0.1 %, and leaves the fit error between 0.46 and 0.83 LSB, so the conversion rows (2 LSB after a gain and offset fit) do not depend on the step and the convert bench stays at 1 ns. The cds bench's codes at ss_cold stop moving from 0.125 ns down, so at ss_cold its CI step equals the step four times finer. At tt they do not settle: the first frame reads 0, 0, 1, 1 and 0 codes from the later frame at 0.5, 0.25, 0.125, 0.0625 and 0.03125 ns, and the later codes move by up to 2 between the steps. first_frame (at most 1 code) and cds_rejection (at most 2) are met at every step tried, and the cds bench runs at 0.125 ns in CI, where first_frame reads the larger of the two values that the finer steps give. The codes themselves therefore carry about one code of simulation uncertainty at every step tried, which signoff/pending lists (resolution-codes).
 
-The other rows of one code or a fraction of a millivolt were checked the same way on commit aac5e54. The testmode bench at a 0.25 ns largest step (`signoff sim records/resolution.toml testmode --corner tt_step250p`, and ss_cold, ff_hot), four times finer than its CI step, read test_threshold 0, 0 and 0.37 LSB at tt, ss_cold and ff_hot against 0, 0 and 0.17 LSB in CI, one step of its 0.2 LSB search apart at ff_hot, with counts of 10 above and 0 below the threshold at every corner. The stackkick bench at a 0.125 ns largest step (a scratch copy of the deck, which runs at 0.5 ns) read stack_kick 0.42 and 0.40 mV at tt and ss_cold against 0.38 and 0.37 mV in CI. The gain, ends and offset benches were not run at a finer step.
+The other rows of one code or a fraction of a millivolt were checked the same way on commit aac5e54. The testmode bench at a 0.25 ns largest step (`signoff sim records/resolution.toml testmode --corner tt_step250p`, and ss_cold, ff_hot), four times finer than its CI step, read test_threshold 0, 0 and 0.37 LSB at tt, ss_cold and ff_hot against 0, 0 and 0.17 LSB in CI, one step of its 0.2 LSB search apart at ff_hot, with counts of 10 above and 0 below the threshold at every corner. The stackkick bench at a 0.125 ns largest step (a scratch copy of the deck, which runs at 0.5 ns) read stack_kick 0.42 and 0.40 mV at tt and ss_cold against 0.38 and 0.37 mV in CI. The gain bench at ff, 85 C, 1.62 V and VRST 1.2 V (`signoff sim signoff/keelcolumn.toml gain --corner ff_hot --at vdd=1.62 --at vddd=1.62 --at vrst=1.2`, with and without `--at maxstep=0.25n`) read codes 122, 424, 230, 815, 67 and 221 at 1 ns and 124, 425, 231, 816, 66 and 223 at 0.25 ns, so its −6 dB error went from +1.99 to +4.32 %; the two rows of that crossing therefore run at 0.25 ns. The gain, ends and offset benches were not run at a finer step at the sign-off corners.
 
 ## Start-up and stability
 
@@ -128,6 +130,7 @@ The converter holds no feedback amplifier and no self-biased block: every bias i
 - Comparator bench at the corner crossings, `signoff sim crossings/keelcolumn-crossings.toml comparator --corner ss_hot_low,ff_cold_low -j 2` (ss, 85 C, 1.62 V with low R and C; ff, −20 C, 1.62 V with high R and C), low-threshold inputs: delay 4.94 and 3.77 ns at 0.1 mV, cl_reset_ff 23.0 and 23.1 fF, memory 0.0025 and 0.0062 mV, energy 0.34 and 0.30 pJ a decision. The stack-kick and convert benches of the repaired converter at the same crossings (`signoff sim crossings/keelcolumn-crossings.toml stackkick` and `convert`, commit 706b5f2 but for the crossings file): conversion 1.08 LSB at ss_hot_low and 0.46 LSB at ff_cold_low (limit 2), and stack_kick 2.40 mV at ss_hot_low and 0.17 mV at ff_cold_low (limit 0.49). At ss_hot_low the spread is 0.48 mV at 2 ns and reaches 2.40 mV only at 4 ns, the bench's window there, where every level decided 1 and the latch had begun to regenerate, so the mirrored steps no longer match. The row is missed at that crossing and listed in signoff/pending (stackkick-crossing). The offset and bootstrap crossing runs below are of commit 6144c6f.
 - Column offset at the other corners, `signoff sim signoff/keelcolumn.toml offset --corner ss_cold,ff_hot --samples 20 -j 7` on commit 6144c6f (earlier comparator inputs): sigma 2.04 mV at ss_cold and 2.09 mV at ff_hot. It was not repeated with the low-threshold inputs.
 - DAC capacitor arrays over mismatch, `python3 -m kcmodel.mismatch 4 10 11` from model/ (400 fixed-seed columns, the kit model card's 2.8 %/sqrt(um²)): 63 %, 98.5 % and, with the corrected bridge, 100 % of columns keep abs(DNL) below 1 LSB with 4, 10 and 11 um MSB units.
+- Gain at the crossings, commit 95cb1ba with the gain bench's reset level as a parameter, `signoff sim` of a scratch copy of the gain bench that also saved the comparator's inputs, on the corners of crossings/keelcolumn-crossings.toml at VRST 1.2 V and a 1 ns largest step. Signed +6 dB errors: +0.17 % at tt, +2.88 % at ss_cold, +2.19 % at ss, −20 C, 1.98 V, −2.15 % at ff_hot and −3.15 % at ff, 85 C, 1.62 V, and −6 dB errors from −0.34 to +1.99 %. The other crossings were not run on the landed design. The three attempts at the comparator that followed, and their runs, are in doc/notes/converter-gain-low-supply.md.
 - Corner crossings of commit 6144c6f, from crossings/keelcolumn-crossings.toml: the bootstrap bench on the extracted block gave ron_ohm 249.6 and 109.0 (row limit 300) and vgs_min_v 1.479 and 1.507; the offset bench on the extracted sampler, bootstrap and DAC converted DeltaV 0.25 V at 0 dB to codes 505 and 507, with the booster's gate 1.51 and 1.53 V above VIN.
 
 ## Getting started
@@ -145,7 +148,7 @@ make check      # the tests, signoff run on every configuration in signoff/, and
 
 ## Time
 
-The CI run of the results table (commit fa8f19d, fresh clone, empty HOME, `bash .ci/run` with CI=true under /usr/bin/time, nothing else running) took 21 min 54 s of wall time and 109 CPU-minutes on 8 cores (6,472 s of user and 71 s of system time). The run of commit 31ed646, with the same benches and the same figures, took 24 min 36 s and 123 CPU-minutes (7,315 s of user and 76 s of system time) on the same idle machine, and its faults check 588 s; the difference was not traced. Both are within the 30 minutes and 180 CPU-minutes that CI is meant to fit; a 2-core machine of this kind should need somewhat over an hour. The run of commit 305f19b before the error model took 12 min 36 s and 86 CPU-minutes. The model bench takes about 4.5 minutes of wall time and of CPU at each corner (its transistor run of the eight levels about 2.7 minutes of that), and its planted fault runs it again at every corner with the rebuilt DAC layout, so the faults check took 525 s. The flow bench takes about 2 minutes, and the logic bench and its two faults a few seconds.
+The CI run of the results table (commit fa8f19d, fresh clone, empty HOME, `bash .ci/run` with CI=true under /usr/bin/time, nothing else running) took 21 min 54 s of wall time and 109 CPU-minutes on 8 cores (6,472 s of user and 71 s of system time). The run of commit 31ed646, with the same benches and the same figures, took 24 min 36 s and 123 CPU-minutes (7,315 s of user and 76 s of system time) on the same idle machine, and its faults check 588 s; the difference was not traced. Both are within the 30 minutes and 180 CPU-minutes that CI is meant to fit; a 2-core machine of this kind should need somewhat over an hour. The run of commit f0cb03e, which adds the gain bench at ff, 85 C, 1.62 V and a 0.25 ns largest step, took longer: its converter spec check alone took 3,300 s of wall time against about 1,100 s before, with the new gain run started late in the check (total wall and CPU time in the closing record of that run, not in this README). The run of commit 305f19b before the error model took 12 min 36 s and 86 CPU-minutes. The model bench takes about 4.5 minutes of wall time and of CPU at each corner (its transistor run of the eight levels about 2.7 minutes of that), and its planted fault runs it again at every corner with the rebuilt DAC layout, so the faults check took 525 s. The flow bench takes about 2 minutes, and the logic bench and its two faults a few seconds.
 
 The earlier run of commit 181e0af took 40 min 18 s and 288 CPU-minutes. The frames cut since then are the project's own: the offset bench has one frame (its −6 dB dark frame left CI, and the model's dark_offset row now judges a three-sigma column), the mismatch run of the CDS sweep has its own four-frame bench (cds_sweep) in place of the six-frame cds bench, and the test-mode search runs one frame at a time (7 or 8 frames a corner), so the sign-off's own side-by-side runs no longer oversubscribe the cores. A frame costs about 25 s of CPU at tt on an idle core and 30 to 50 % more with every core busy. The cds bench runs at a 0.125 ns largest step, which costs about 1.7 times its 0.5 ns run (section Simulation resolution).
 

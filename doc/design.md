@@ -77,7 +77,7 @@ In the share state VPP − VNN = DeltaV − VREF/2, because B1 of the N side sti
 
 ## Gain match
 
-The stacking losses grow with the gain, because the stack's output capacitance falls from 4 pF at −6 dB to 1 pF at 0 dB and 0.5 pF at +6 dB while the loads on its nodes stay. The first charge estimate (model/kcmodel/estimate.py) gave a 0 dB gain about 2 % below the −6 dB one and a +6 dB gain about 6.5 % below the 0 dB one. The extracted sampler carries 29 to 53 fF on each plate against 2 to 20 fF in that estimate, and the gain bench on the extracted network read the −6 dB gain 2.1 % above half the 0 dB one and the +6 dB gain 7.1 % below twice it (tt). Two match capacitors on each DAC top plate lower the DAC step by the same ratios: the first (331 fF) at 0 and +6 dB, the second (1.27 pF) at +6 dB only. They were resized from those two errors with the extracted DAC's array of 8.35 pF and top-plate load of 39 fF, and the gain bench then read 0.0 % at both gains (tt). The stack switches of R18 and the comparator's low-threshold inputs (22 fF of reset load at tt against 14 fF) took the +6 dB gain a further 4.6 % down, and the second capacitor grew to 1.77 pF, sized so that the gain bench's three corners lie within the row (+0.34, +2.37 and −1.82 % at tt, ss_cold and ff_hot in the CI run recorded in the README; doc/notes/converter-gain-centring.md). The corners spread by about 4.5 % because the MIM capacitors move by ±11 % while the plates' wiring does not, so a MIM match capacitor corrects the loss exactly at one corner only.
+The stacking losses grow with the gain, because the stack's output capacitance falls from 4 pF at −6 dB to 1 pF at 0 dB and 0.5 pF at +6 dB while the loads on its nodes stay. The first charge estimate (model/kcmodel/estimate.py) gave a 0 dB gain about 2 % below the −6 dB one and a +6 dB gain about 6.5 % below the 0 dB one. The extracted sampler carries 29 to 53 fF on each plate against 2 to 20 fF in that estimate, and the gain bench on the extracted network read the −6 dB gain 2.1 % above half the 0 dB one and the +6 dB gain 7.1 % below twice it (tt). Two match capacitors on each DAC top plate lower the DAC step by the same ratios: the first (331 fF) at 0 and +6 dB, the second (1.27 pF) at +6 dB only. They were resized from those two errors with the extracted DAC's array of 8.35 pF and top-plate load of 39 fF, and the gain bench then read 0.0 % at both gains (tt). The stack switches of R18 and the comparator's low-threshold inputs (22 fF of reset load at tt against 14 fF) took the +6 dB gain a further 4.6 % down, and the second capacitor grew to 1.77 pF, sized so that the gain bench's three corners lie within the row (+0.34, +2.37 and −1.82 % at tt, ss_cold and ff_hot in the CI run recorded in the README; doc/notes/converter-gain-centring.md). The corners spread by about 4.5 % because the MIM capacitors move by ±11 % while the plates' wiring does not, so a MIM match capacitor corrects the loss exactly at one corner only. The comparator's threshold adds to that spread, because it follows the split between the stacked and the DAC common modes by a factor that changes sign between cold and hot corners, and at ff, 85 C and 1.62 V both gains miss their rows (doc/notes/converter-gain-low-supply.md).
 
 The stacking equations of model/kcmodel/extracted.py hold every extracted wiring and MIM capacitance between plate nets and the comparator's reset load. The gain bench differs from them by 1.2 % at −6 dB and settles 3.3 % below them at +6 dB at tt (README, section Gain on the extracted network). The equations leave out the junction capacitance of the switches on the floating plates (largest for the 8 um top2 and mid devices on S2 and S1, and voltage-dependent), the channel charge that the stack switches take from the plates as they close, the comparator's kick, part of which each evaluation leaves on the stack, and the tracking loss of the sampling windows. These terms were not separated by simulation; the error model is to hold them.
 

@@ -16,7 +16,7 @@ A scratch copy of the gain bench saved the comparator's four inputs and ran at V
 
 The comparator's share is the change of (VPP − VNN) − (VDACP − VDACN) at the last evaluation between the two levels of a gain, against the change of VPP − VNN. Each residual holds the threshold to within one code, so the share is good to about 0.4 %. The stacked pair's sum VPP + VNN lies 8 to 14 mV above the DAC pair's at 0 dB and 9 to 23 mV below it at +6 dB. Pair one of the comparator compares VPP with VDACP and pair two VDACN with VNN, so that split puts +Δs/2 on one pair and −Δs/2 on the other, and the threshold moves by the split times the difference of the pairs' transconductances, which changes sign between the levels.
 
-A scratch copy of benches/comparator_offset.sp held VPP at a level L, VNN at 0.5 V − L, the DAC pair at the same difference and the stacked pair's sum raised by 0 or 20 mV. At L = 0.1 V the threshold moved by −0.135 times the split at ss_cold and by +0.169 times it at ff, 85 C, 1.62 V, and with no split it moved by 2.3 mV between L = 0.1 and 0.4 V at ff_hot. Two waveform runs give the mechanisms. At ff_hot the first-stage nodes rise to 0.8 to 0.97 V before the latch resolves, past the 0.73 to 0.77 V of the tail of the pair at 0.1 V, which stops conducting, so the pair at the higher common mode decides alone. At cold corners the tails run in triode, and the tail of the pair at the lower common mode has 0.85 V across it against 0.55 V, so that pair carries more current.
+A scratch copy of benches/comparator_offset.sp held VPP at a level L, VNN at 0.5 V − L, the DAC pair at the same difference and the stacked pair's sum raised by 0 or 20 mV. At L = 0.1 V the threshold moved by −0.135 times the split at ss_cold and by +0.169 times it at ff, 85 C, 1.62 V, and with no split it moved by 2.3 mV between L = 0.1 and 0.4 V at ff_hot. Two waveform runs of that deck at L = 0.1 V with no split, at ff_hot and ss_cold, show the mechanisms. At ff_hot the first-stage nodes rise to 0.8 to 0.97 V before the latch resolves, past the 0.73 to 0.77 V of the tail of the pair at 0.1 V, which stops conducting, so the pair at the higher common mode decides alone. At ss_cold the tails run in triode, and while the first stage integrates, the tail source of the pair at 0.1 V has 0.69 V across it against 0.45 V for the pair at 0.4 V, so the pair at the lower common mode carries more current.
 
 ## Attempts
 
