@@ -29,7 +29,7 @@ Every converter figure below comes from the scratch gain bench on the extracted 
 | 2 | as 1, with tails of 8/1 pfet_01v8 sources from a 2/1 diode and a 1.5 uA reference, behind 4/0.15 switches | −0.188 to −0.126 | −0.68 to +3.22 % over five corners at 1.2 and 1.5 V, spread 3.9 % | 5.98 mV |
 | 3 | as 2 with a 3 uA reference and the standard 2/1 feet, +6 dB match capacitor 1.67 pF | −0.15 to +0.087 over four corners | −3.82 to +1.86 %, and −6 dB +4.98 % at ff, 85 C, 1.62 V and 1.5 V | 5.88 mV |
 
-Attempt 1 keeps both pairs conducting until the latch starts at hot corners, but leaves the triode tails' term at cold ones. Centring the match capacitor would leave ±2.46 % at the corners run. Attempt 2 gives both pairs the same current whatever their common modes, and the split factor no longer changes sign over the crossings, so centring would leave ±1.95 % at VRST 1.2 and 1.5 V. Its offset sigma misses the comparator_offset row (limit 5.9 mV), with 4/1 feet too (5.92 mV) and with twice the reference (5.99 mV), and its delay grows to 5.7, 11.2 and 3.9 ns at tt, ss_cold and ff_hot. Attempt 3 brings back the hot corners' term. None of them was kept, so the converter and its documents are those of the landed design.
+Attempt 1 keeps both pairs conducting until the latch starts at hot corners, but leaves the triode tails' term at cold ones. Centring the match capacitor would leave ±2.46 % at the corners run. Attempt 2 gives both pairs the same current whatever their common modes, and the split factor no longer changes sign over the crossings, so centring would leave ±1.95 % at VRST 1.2 and 1.5 V. Its offset sigma misses the comparator_offset row (limit 5.9 mV), with 4/1 feet too (5.92 mV) and with twice the reference (5.99 mV), and its delay grows to 5.7, 11.2 and 3.9 ns at tt, ss_cold and ff_hot. Attempt 3 brings back the hot corners' term. The eight corners of attempt 1 held ss at 85 C, 1.62 V and ff at −20 C, 1.62 V with their own R and C (ss_hot_low_own_rc and ff_cold_low_own_rc in the crossings file now). None of them was kept, so the converter and its documents are those of the landed design.
 
 ## Next
 
