@@ -30,7 +30,7 @@ keelcolumn converts one pixel column at 1 MS/s to 10 bits. The pixel's reset lev
 | DeltaV | −0.1 to 1.0 V |
 | full scale (DeltaV) | 1.0 V at −6 dB, 0.5 V at 0 dB, 0.25 V at +6 dB |
 
-Above the selected full scale the code is 1023, below zero it is 0.
+Above the selected full scale the code is 1023. Because of the dark pedestal (section Transfer), a pixel slightly below zero still reads a positive code, and the code clips at 0 only further below zero.
 
 ## Frame
 
