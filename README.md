@@ -17,7 +17,7 @@ keelcolumn is a 10-bit, 1 MS/s column-parallel SAR converter for a CMOS image se
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (which runs `signoff run` on every configuration in signoff/) on a fresh clone of commit fa8f19d with an empty HOME and CI=true (21 min 54 s of wall time, 109 CPU-minutes; section Time). The sampler, bootstrap and DAC were simulated from their extracted layouts (capacitance only) in every converter bench, and the comparator and the kit cells at the logic boundary from their SPICE netlists. The model rows come from the error model (doc/model.md) on the same extracted netlists with block runs at each corner. The source column says which. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). After that run the documents and the README changed, the command benches' block decks got one shared ngspice runner (benches/post/runs.py) and the model came to read kc_sar's reset codes from the RTL; `.ci/run` on a fresh clone of the resulting commit 31ed646 (empty HOME, CI=true) gave the same figure for every row, in 24 min 36 s and 123 CPU-minutes. The two gain rows of the crossing ff, 85 C, 1.62 V (gain_plus6_low_supply and gain_minus6_low_supply) were added after that, and `.ci/run` on a fresh clone of commit f0cb03e (empty HOME, CI=true) gave them 2.82 and 4.32 %, with every other row figure of the table equal to the 31ed646 run; only documents changed after f0cb03e, and the run of commit 1ff86dc (fresh clone, empty HOME, CI=true) gave every row the same worst figure as the table (its report.json read row by row against the table).
+Every figure below comes from one run of `.ci/run` (which runs `signoff run` on every configuration in signoff/) on a fresh clone of commit fa8f19d with an empty HOME and CI=true (21 min 54 s of wall time, 109 CPU-minutes; section Time). The sampler, bootstrap and DAC were simulated from their extracted layouts (capacitance only) in every converter bench, and the comparator and the kit cells at the logic boundary from their SPICE netlists. The model rows come from the error model (doc/model.md) on the same extracted netlists with block runs at each corner. The source column says which. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). After that run the documents and the README changed, the command benches' block decks got one shared ngspice runner (benches/post/runs.py) and the model came to read kc_sar's reset codes from the RTL; `.ci/run` on a fresh clone of the resulting commit 31ed646 (empty HOME, CI=true) gave the same figure for every row, in 24 min 36 s and 123 CPU-minutes. The two gain rows of the crossing ff, 85 C, 1.62 V (gain_plus6_low_supply and gain_minus6_low_supply) were added after that, and `.ci/run` on a fresh clone of commit f0cb03e (empty HOME, CI=true) gave them 2.82 and 4.32 %, with every other row figure of the table equal to the 31ed646 run; only documents changed after f0cb03e, and the run of commit 1ff86dc (fresh clone, empty HOME, CI=true) gave every row the figures of the table at every corner (its spec values.csv read row by row and corner by corner against the table).
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
@@ -148,7 +148,7 @@ make check      # the tests, signoff run on every configuration in signoff/, and
 
 ## Time
 
-The CI run of the results table (commit fa8f19d, fresh clone, empty HOME, `bash .ci/run` with CI=true under /usr/bin/time, nothing else running) took 21 min 54 s of wall time and 109 CPU-minutes on 8 cores (6,472 s of user and 71 s of system time). The run of commit 31ed646, with the same benches and the same figures, took 24 min 36 s and 123 CPU-minutes (7,315 s of user and 76 s of system time) on the same idle machine, and its faults check 588 s; the difference was not traced. Both are within the 30 minutes and 180 CPU-minutes that CI is meant to fit; a 2-core machine of this kind should need somewhat over an hour. The run of commit f0cb03e, which adds the gain bench at ff, 85 C, 1.62 V and a 0.25 ns largest step, took longer: it took 1 h 29 min of wall time and 421 CPU-minutes (25,089 s of user and 173 s of system time), with a spec check of 3,300 s and a faults check of 1,787 s against 588 s. The run of commit 1ff86dc, which changed only the datasheet after f0cb03e and gave every row the same worst figure, took 26 min 41 s of wall time and 128 CPU-minutes (7,571 s of user and 82 s of system time), with a spec check of 932 s and a faults check of 581 s, so the f0cb03e run's length was the machine's speed on that day and the gain bench at the crossing keeps CI within its 30 minutes and 180 CPU-minutes. The run of commit 305f19b before the error model took 12 min 36 s and 86 CPU-minutes. The model bench takes about 4.5 minutes of wall time and of CPU at each corner (its transistor run of the eight levels about 2.7 minutes of that), and its planted fault runs it again at every corner with the rebuilt DAC layout, so the faults check took 525 s. The flow bench takes about 2 minutes, and the logic bench and its two faults a few seconds.
+The CI run of the results table (commit fa8f19d, fresh clone, empty HOME, `bash .ci/run` with CI=true under /usr/bin/time, nothing else running) took 21 min 54 s of wall time and 109 CPU-minutes on 8 cores (6,472 s of user and 71 s of system time). The run of commit 31ed646, with the same benches and the same figures, took 24 min 36 s and 123 CPU-minutes (7,315 s of user and 76 s of system time) on the same idle machine, and its faults check 588 s; the difference was not traced. Both are within the 30 minutes and 180 CPU-minutes that CI is meant to fit; a 2-core machine of this kind should need somewhat over an hour. The run of commit f0cb03e, which adds the gain bench at ff, 85 C, 1.62 V and a 0.25 ns largest step, took longer: it took 1 h 29 min of wall time and 421 CPU-minutes (25,089 s of user and 173 s of system time), with a spec check of 3,300 s and a faults check of 1,787 s against 588 s. The run of commit 1ff86dc, which changed only the datasheet after f0cb03e and gave every row the same figures, took 26 min 41 s of wall time and 128 CPU-minutes (7,571 s of user and 82 s of system time), with a spec check of 932 s and a faults check of 581 s, so the f0cb03e run's length was the machine's speed on that day and the gain bench at the crossing keeps CI within its 30 minutes and 180 CPU-minutes. The run of commit 305f19b before the error model took 12 min 36 s and 86 CPU-minutes. The model bench takes about 4.5 minutes of wall time and of CPU at each corner (its transistor run of the eight levels about 2.7 minutes of that), and its planted fault runs it again at every corner with the rebuilt DAC layout, so the faults check took 525 s. The flow bench takes about 2 minutes, and the logic bench and its two faults a few seconds.
 
 The earlier run of commit 181e0af took 40 min 18 s and 288 CPU-minutes. The frames cut since then are the project's own: the offset bench has one frame (its −6 dB dark frame left CI, and the model's dark_offset row now judges a three-sigma column), the mismatch run of the CDS sweep has its own four-frame bench (cds_sweep) in place of the six-frame cds bench, and the test-mode search runs one frame at a time (7 or 8 frames a corner), so the sign-off's own side-by-side runs no longer oversubscribe the cores. A frame costs about 25 s of CPU at tt on an idle core and 30 to 50 % more with every core busy. The cds bench runs at a 0.125 ns largest step, which costs about 1.7 times its 0.5 ns run (section Simulation resolution).
 
