@@ -148,7 +148,7 @@ make check      # the tests, signoff run on every configuration in signoff/, and
 
 ## Time
 
-The CI run of the results table (commit fa8f19d, fresh clone, empty HOME, `bash .ci/run` with CI=true under /usr/bin/time, nothing else running) took 21 min 54 s of wall time and 109 CPU-minutes on 8 cores (6,472 s of user and 71 s of system time). The run of commit 31ed646, with the same benches and the same figures, took 24 min 36 s and 123 CPU-minutes (7,315 s of user and 76 s of system time) on the same idle machine, and its faults check 588 s; the difference was not traced. Both are within the 30 minutes and 180 CPU-minutes that CI is meant to fit; a 2-core machine of this kind should need somewhat over an hour. The run of commit f0cb03e, which adds the gain bench at ff, 85 C, 1.62 V and a 0.25 ns largest step, took longer: it took 1 h 29 min of wall time and 421 CPU-minutes (25,089 s of user and 173 s of system time), with a spec check of 3,300 s and a faults check of 1,787 s against 588 s. The run of commit 1ff86dc, which changed only the datasheet after f0cb03e and gave every row the same figures, took 26 min 41 s of wall time and 128 CPU-minutes (7,571 s of user and 82 s of system time), with a spec check of 932 s and a faults check of 581 s, so the f0cb03e run's length was the machine's speed on that day and the gain bench at the crossing keeps CI within its 30 minutes and 180 CPU-minutes. The run of commit 305f19b before the error model took 12 min 36 s and 86 CPU-minutes. The model bench takes about 4.5 minutes of wall time and of CPU at each corner (its transistor run of the eight levels about 2.7 minutes of that), and its planted fault runs it again at every corner with the rebuilt DAC layout, so the faults check took 525 s. The flow bench takes about 2 minutes, and the logic bench and its two faults a few seconds.
+The CI run of the results table (commit fa8f19d, fresh clone, empty HOME, `bash .ci/run` with CI=true under /usr/bin/time, nothing else running) took 21 min 54 s of wall time and 109 CPU-minutes on 8 cores (6,472 s of user and 71 s of system time). The run of commit 31ed646, with the same benches and the same figures, took 24 min 36 s and 123 CPU-minutes (7,315 s of user and 76 s of system time) on the same idle machine, and its faults check 588 s; the difference was not traced. Both are within the 30 minutes and 180 CPU-minutes that CI is meant to fit; a 2-core machine of this kind should need somewhat over an hour. The run of commit f0cb03e, which adds the gain bench at ff, 85 C, 1.62 V and a 0.25 ns largest step, took longer: it took 1 h 29 min of wall time and 421 CPU-minutes (25,089 s of user and 173 s of system time), with a spec check of 3,300 s and a faults check of 1,787 s against 588 s. The run of commit 1ff86dc, which changed only the datasheet after f0cb03e and gave every row the same figures, took 26 min 41 s of wall time and 128 CPU-minutes (7,571 s of user and 82 s of system time), with a spec check of 932 s and a faults check of 581 s, so the f0cb03e run's length was the machine's speed on that day and the gain bench at the crossing keeps CI within its 30 minutes and 180 CPU-minutes. The run of commit 1201638 (README changes only) gave the same values.csv and took 31 min 11 s and 155 CPU-minutes (9,177 s of user and 90 s of system time), with a spec check of 1,156 s and a faults check of 613 s. The run of commit 305f19b before the error model took 12 min 36 s and 86 CPU-minutes. The model bench takes about 4.5 minutes of wall time and of CPU at each corner (its transistor run of the eight levels about 2.7 minutes of that), and its planted fault runs it again at every corner with the rebuilt DAC layout, so the faults check took 525 s. The flow bench takes about 2 minutes, and the logic bench and its two faults a few seconds.
 
 The earlier run of commit 181e0af took 40 min 18 s and 288 CPU-minutes. The frames cut since then are the project's own: the offset bench has one frame (its −6 dB dark frame left CI, and the model's dark_offset row now judges a three-sigma column), the mismatch run of the CDS sweep has its own four-frame bench (cds_sweep) in place of the six-frame cds bench, and the test-mode search runs one frame at a time (7 or 8 frames a corner), so the sign-off's own side-by-side runs no longer oversubscribe the cores. A frame costs about 25 s of CPU at tt on an idle core and 30 to 50 % more with every core busy. The cds bench runs at a 0.125 ns largest step, which costs about 1.7 times its 0.5 ns run (section Simulation resolution).
 
